@@ -1,0 +1,43 @@
+# ----------------------------------------------------------------------------
+# Makefile  build, benches and tests of the Torvel stage
+# ----------------------------------------------------------------------------
+
+PYTHON  ?= python3
+CONFIG  := signoff/torvel.toml
+RTL     := rtl/stim_seq.sv rtl/stim_seq_cosim.sv
+BUILD   := build
+
+.PHONY: all rtl pulse test signoff clean
+
+all: rtl
+
+# ----------------------------------------------------------------------------
+# Sequencer for d_cosim
+# ----------------------------------------------------------------------------
+
+rtl: $(BUILD)/rtl/stim_seq_cosim.vvp
+
+$(BUILD)/rtl/stim_seq_cosim.vvp: $(RTL)
+	mkdir -p $(@D)
+	iverilog -g2012 -Wall -s stim_seq_cosim -o $@ $(RTL)
+
+# ----------------------------------------------------------------------------
+# Main job: one full-scale pulse at typical, with its plot
+# ----------------------------------------------------------------------------
+
+pulse: rtl
+	signoff sim $(CONFIG) pulse --corner tt
+	$(PYTHON) benches/plot_pulse.py $(BUILD)/signoff/torvel/spec/pulse doc/pulse_tt.png
+
+# ----------------------------------------------------------------------------
+# Tests and sign-off
+# ----------------------------------------------------------------------------
+
+test: rtl
+	$(PYTHON) -m pytest -q tests
+
+signoff: rtl
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf $(BUILD)

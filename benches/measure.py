@@ -1,0 +1,263 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# measure.py  figures that one .meas line cannot give
+# ----------------------------------------------------------------------------
+"""Linearity, settling, charge and loop-gain figures of the Torvel benches.
+
+Each command reads what a deck wrote with wrdata and prints "name = value"
+lines. A missing, short or garbled file raises MeasureError, so the command
+exits non-zero and the run fails.
+"""
+
+import argparse
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+
+LSB_LOAD = 1.17e-3 / 63          # 1 LSB at the load, A
+CODES = 64
+
+
+class MeasureError(Exception):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Input
+# ----------------------------------------------------------------------------
+
+def read_columns(path, columns):
+    """Rows of a wrdata file, as an array with the given number of columns."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        words = line.split()
+        if not words:
+            continue
+        try:
+            values = [float(word) for word in words]
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: not a row of numbers: {line.strip()[:60]}") from None
+        if len(values) != columns:
+            raise MeasureError(f"{path}:{number}: {len(values)} columns, expected {columns}")
+        rows.append(values)
+    if not rows:
+        raise MeasureError(f"{path}: empty")
+    table = np.array(rows)
+    if not np.all(np.isfinite(table)):
+        raise MeasureError(f"{path}: holds a value that is not finite")
+    return table
+
+
+def wrdata_signals(path, count):
+    """wrdata writes (x, y) pairs side by side; keep the common x and each y."""
+    table = read_columns(path, 2 * count)
+    x = table[:, 0]
+    for k in range(1, count):
+        if not np.allclose(table[:, 2 * k], x, rtol=0, atol=1e-15 + 1e-9 * np.max(np.abs(x))):
+            raise MeasureError(f"{path}: the columns do not share one sweep")
+    return x, [table[:, 2 * k + 1] for k in range(count)]
+
+
+# ----------------------------------------------------------------------------
+# DAC linearity
+# ----------------------------------------------------------------------------
+
+def linearity(currents):
+    """Largest |DNL| and |INL| in LSB, end-point fit, codes 0 to 63 in order."""
+    currents = np.asarray(currents, dtype=float)
+    if currents.shape != (CODES,):
+        raise MeasureError(f"{currents.size} codes, expected {CODES}")
+    lsb = (currents[-1] - currents[0]) / (CODES - 1)
+    if not lsb > 0:
+        raise MeasureError("full scale is not above code 0, so the LSB is undefined")
+    steps = np.diff(currents) / lsb
+    dnl = steps - 1.0
+    line = currents[0] + lsb * np.arange(CODES)
+    inl = (currents - line) / lsb
+    return float(np.max(np.abs(dnl))), float(np.max(np.abs(inl)))
+
+
+def codes_command(arguments):
+    table = read_columns(arguments.data, 2)
+    codes = table[:, 0]
+    if not np.array_equal(codes, np.arange(CODES)):
+        raise MeasureError(f"{arguments.data}: codes are not 0 to 63 in order")
+    dnl, inl = linearity(table[:, 1])
+    print(f"dnl_lsb = {dnl:.6g}")
+    print(f"inl_lsb = {inl:.6g}")
+
+
+# ----------------------------------------------------------------------------
+# Pulse: phase edges, charge, settling, supply overhead
+# ----------------------------------------------------------------------------
+
+def crossings(time, signal, level, rising):
+    """Times at which signal crosses level in one direction, interpolated."""
+    above = signal > level
+    index = np.nonzero(above[1:] & ~above[:-1] if rising else ~above[1:] & above[:-1])[0]
+    t0, t1, y0, y1 = time[index], time[index + 1], signal[index], signal[index + 1]
+    return t0 + (level - y0) * (t1 - t0) / (y1 - y0)
+
+
+def clock_edge_before(clock_edges, moment):
+    earlier = clock_edges[clock_edges <= moment]
+    if earlier.size == 0:
+        raise MeasureError(f"no clock edge before the control edge at {moment:.4g} s")
+    return float(earlier[-1])
+
+
+def integral(time, current, start, stop):
+    """Charge between start and stop, trapezoids on the simulator's own steps."""
+    inside = (time > start) & (time < stop)
+    t = np.concatenate(([start], time[inside], [stop]))
+    i = np.concatenate(([np.interp(start, time, current)], current[inside], [np.interp(stop, time, current)]))
+    return float(np.trapezoid(i, t) if hasattr(np, "trapezoid") else np.trapz(i, t))
+
+
+def settle_time(time, current, edge, final, limit, tolerance=LSB_LOAD):
+    """Time from edge until current stays within tolerance of final, up to limit."""
+    inside = (time >= edge) & (time <= limit)
+    if np.count_nonzero(inside) < 2:
+        raise MeasureError(f"no samples after the edge at {edge:.4g} s")
+    t, error = time[inside], np.abs(current[inside] - final)
+    outside = np.nonzero(error > tolerance)[0]
+    if outside.size == 0:
+        return 0.0
+    last = outside[-1]
+    if last == t.size - 1:
+        return float(limit - edge)
+    # Interpolate the last exit from the band.
+    e0, e1 = error[last], error[last + 1]
+    return float(t[last] + (e0 - tolerance) * (t[last + 1] - t[last]) / (e0 - e1) - edge)
+
+
+def pulse_figures(time, load, supply, clock, first, second, level, tail=10e-6):
+    """Figures of one biphasic pulse.
+
+    load is the current from ELA to ELB, negative in the cathodic phase.
+    first and second are the switch controls of the first (cathodic) and
+    second (anodic) diagonal, at logic level; their edges mark the phases.
+    """
+    clock_edges = crossings(time, clock, level, True)
+    marks = []
+    for control in (first, second):
+        on = crossings(time, control, level, True)
+        off = crossings(time, control, level, False)
+        if on.size != 1 or off.size != 1 or not on[0] < off[0]:
+            raise MeasureError(f"expected one phase per diagonal, found {on.size} rising and {off.size} falling edges")
+        marks += [clock_edge_before(clock_edges, on[0]), clock_edge_before(clock_edges, off[0])]
+    first_on, first_off, second_on, second_off = marks
+    if not first_off < second_on:
+        raise MeasureError("the second phase starts before the first ends")
+
+    # Signs: a cathodic charge is drawn from ELB to ELA, so it counts
+    # positive when the load current is negative.
+    first_charge = -integral(time, load, first_on, second_on)
+    second_charge = integral(time, load, second_on, second_off + (second_on - first_off))
+    net = integral(time, load, first_on, second_off + (second_on - first_off))
+    phase = 0.5 * (abs(first_charge) + abs(second_charge))
+    net_pct = abs(net) / phase * 100 if phase > 0 else math.inf
+
+    first_final = float(np.mean(load[(time > first_off - tail) & (time < first_off)]))
+    second_final = float(np.mean(load[(time > second_off - tail) & (time < second_off)]))
+    settle = [
+        settle_time(time, load, first_on, first_final, first_off),
+        settle_time(time, load, first_off, 0.0, second_on),
+        settle_time(time, load, second_on, second_final, second_off),
+        settle_time(time, load, second_off, 0.0, min(time[-1], second_off + (second_on - first_off) + 20e-6)),
+    ]
+
+    window = (time > first_on + 0.2 * (first_off - first_on)) & (time < first_off - 0.1 * (first_off - first_on))
+    overhead = integral(time, supply - np.abs(load), time[window][0], time[window][-1])
+    overhead /= time[window][-1] - time[window][0]
+    return {
+        "phase_charge_nc": [first_charge * 1e9, second_charge * 1e9],
+        "net_charge_pct": [net_pct],
+        "settle_ns": [value * 1e9 for value in settle],
+        "overhead_ua": [overhead * 1e6],
+    }
+
+
+def pulse_command(arguments):
+    time, (load, supply, clock, first, second) = wrdata_signals(arguments.data, 5)
+    figures = pulse_figures(time, load, supply, clock, first, second, arguments.level)
+    for name, values in figures.items():
+        for value in values:
+            print(f"{name} = {value:.6g}")
+
+
+# ----------------------------------------------------------------------------
+# Loop gain
+# ----------------------------------------------------------------------------
+
+def phase_margin(frequency, gain):
+    """Unity-gain frequency and phase margin of a complex loop gain T.
+
+    T is taken positive at low frequency for negative feedback, so the margin
+    is 180 degrees plus the phase of T at the last unity crossing.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    gain = np.asarray(gain, dtype=complex)
+    if frequency.size < 3 or np.any(np.diff(frequency) <= 0):
+        raise MeasureError("the frequency sweep is too short or not rising")
+    magnitude = np.abs(gain)
+    if not magnitude[0] > 1:
+        raise MeasureError(f"loop gain is {magnitude[0]:.3g} at {frequency[0]:.3g} Hz, so there is no unity crossing")
+    below = np.nonzero((magnitude[:-1] >= 1) & (magnitude[1:] < 1))[0]
+    if below.size == 0:
+        raise MeasureError("loop gain never falls below one in the sweep")
+    k = below[-1]
+    log_f = np.log10(frequency)
+    fraction = (0 - np.log10(magnitude[k])) / (np.log10(magnitude[k + 1]) - np.log10(magnitude[k]))
+    ugf = 10 ** (log_f[k] + fraction * (log_f[k + 1] - log_f[k]))
+    phase = np.unwrap(np.angle(gain))
+    # A loop that is positive at low frequency starts at -180 degrees, so its
+    # margin comes out at zero or below.
+    start = math.remainder(phase[0], 2 * np.pi)
+    if start > np.pi / 2:
+        start -= 2 * np.pi
+    phase += start - phase[0]
+    at_ugf = phase[k] + fraction * (phase[k + 1] - phase[k])
+    return float(ugf), float(180 + np.degrees(at_ugf))
+
+
+def loop_command(arguments):
+    frequency, (real, imaginary) = wrdata_signals(arguments.data, 2)
+    ugf, margin = phase_margin(frequency, real + 1j * imaginary)
+    print(f"ugf_mhz = {ugf * 1e-6:.6g}")
+    print(f"pm_deg = {margin:.6g}")
+
+
+# ----------------------------------------------------------------------------
+# Command line
+# ----------------------------------------------------------------------------
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    commands = parser.add_subparsers(dest="command", required=True)
+    codes = commands.add_parser("codes", help="DNL and INL of a code sweep")
+    codes.add_argument("data")
+    codes.set_defaults(run=codes_command)
+    pulse = commands.add_parser("pulse", help="charge, settling and overhead of one pulse")
+    pulse.add_argument("data")
+    pulse.add_argument("--level", type=float, default=0.9, help="logic threshold of clock and controls, V")
+    pulse.set_defaults(run=pulse_command)
+    loop = commands.add_parser("loop", help="unity-gain frequency and phase margin of a loop gain")
+    loop.add_argument("data")
+    loop.set_defaults(run=loop_command)
+    arguments = parser.parse_args(argv)
+    try:
+        arguments.run(arguments)
+    except MeasureError as error:
+        print(f"measure.py: error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

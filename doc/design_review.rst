@@ -1,0 +1,149 @@
+======================================
+Torvel output stage: design review
+======================================
+
+1. Scope
+========
+
+The plan of the stage was reviewed against the specification before any
+circuit was designed, and a second reading of the plan followed. Both worked
+by hand through concrete cases. Each finding below was fixed in the plan or in
+the design. The table gives the failing case, its severity, the fix, and the
+test or run that covers it. "Not yet built" marks a test whose part comes in a
+later step. Every such part is listed in ``signoff/pending``.
+
+2. Findings of the first review
+===============================
+
+The findings of the first review of the plan are summarised below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 9 27 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - Load current signed from ELA to ELB made the cathodic full-scale
+       current and phase charge negative, so they failed their minimums, and a
+       net charge of -3% passed a maximum-only row.
+     - blocking
+     - Every figure is a magnitude. A current or charge in the wrong
+       direction prints negative. Maximum-only figures are absolute values.
+     - ``tests/test_measure.py`` (wrong direction, swapped sign, net charge
+       from either phase); row function_typical in ``signoff run``.
+   * - R2
+     - An operating point solved through 13 level-shifter latches can leave
+       one in the wrong state. A wrong D5 at code 32 reads as a DNL of -32 LSB.
+     - serious
+     - Every latch gets a nodeset from its input, and every output is checked
+       against its input after each operating point. A disagreement prints an
+       error, which voids the run.
+     - ``benches/dc_controls.inc``, ``benches/latch_check.inc``,
+       ``tests/test_latch_check.py`` (one latch set wrong, one unreadable).
+   * - R3
+     - With its n-well at its own source, the sink's auxiliary PMOS pair
+       enters triode at code 63 at tt and ff_hot.
+     - serious
+     - The pair's n-well is tied to VDDH. The loop bench prints
+       pair_margin_v.
+     - loop bench at every corner and both temperatures. Crossing run at the
+       sf skew with VDDH at 3.0 V: not yet built.
+   * - R4
+     - With VDDL lost during a phase, or VDDH up before VDDL, the latches hold
+       or take a random state and 1.17 mA flows through the electrode as DC.
+     - serious
+     - A VDDL detector in dac6 raises SAFE, which resets every level shifter,
+       turns the DAC off and closes the discharge switch.
+     - Supply-sequence bench: not yet built.
+   * - R5
+     - A reset in the middle of a phase left up to 70 nC on the electrode,
+       because DIS was low in reset and IDLE.
+     - serious
+     - DIS is high in reset and IDLE, and the discharge switch opens at ARM.
+     - ``rtl/stim_seq.sv`` (reset value of dis). Sequencer bench with reset
+       in each phase, and a 400 nF electrode bench: not yet built.
+   * - R6
+     - A four-unit reference diode, or one built with m, takes most of the
+       random share of row (1).
+     - serious
+     - The reference diode is 16 separate unit instances (29.8 uA), the
+       output side of the 1:10 pair has at least 1,100 um2, and no matched
+       device is built with m alone.
+     - Row fs_current_mismatch, 30 samples at each corner.
+   * - R7
+     - The CI budget counted one run per corner, where the locked rows need
+       about 110.
+     - serious
+     - The budget is runs times CPU time. The code sweep stays a DC analysis.
+     - Run time of the whole ``signoff run``, recorded in the README.
+   * - R8
+     - A gap of zero hands FIRST straight to SECOND, and the make-before-break
+       overlap turns all four bridge switches on.
+     - minor
+     - A gap of zero runs as one cycle.
+     - ``rtl/stim_seq.sv``. Sequencer bench case with gap 0: not yet built.
+   * - R9
+     - DAC_EN fell on the edge that ends SECOND, so the DAC turned off while a
+       diagonal still carried the current.
+     - minor
+     - TAIL lasts two cycles, with DAC_EN high in the first.
+     - Pulse bench, net_charge_pct. Sequencer check that DAC_EN never moves
+       while a diagonal is on: not yet built.
+   * - R10
+     - The IREF pin follows VDDH, so a 10 MOhm bench source raises full
+       scale by several percent.
+     - minor
+     - The bench draws IREF through 100 MOhm.
+     - ``benches/stage.inc``; codes bench at ss_cold and ff_hot.
+   * - R11
+     - The margins of rows (4), (5) and of the loop did not follow from their
+       shares.
+     - minor
+     - Margins restated, handover overlap added to the settling budget.
+     - None needed.
+
+3. Findings of the second review
+================================
+
+The second reading found the three cases below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 9 27 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - S1
+     - SAFE tripping near 1 V lets VDDL sit where the level shifters no
+       longer switch but SAFE is still low, so a phase can stay on while the
+       sequencer moves on.
+     - serious
+     - The SAFE trip point lies between 1.35 V and 1.55 V at every corner,
+       and every level shifter switches down to 1.30 V.
+     - Block runs of dac6 and lvlshift at three corners (design notes).
+       Slow VDDL ramps during a phase, in the supply-sequence bench: not yet
+       built.
+   * - S2
+     - The extracted core is never held to the whole-stage rows, so a
+       resistance in the drawn sink can cost several percent of full scale
+       unseen.
+     - serious
+     - Once drawn, the codes, compliance and pulse benches run on stim_core
+       with the extracted hbridge, lvlshift and rgc_sink in place, at every
+       corner, against the same limits.
+     - Not yet built (layout).
+   * - S3
+     - A trig still high when a pulse ends started a second pulse, because
+       IDLE waited for a level.
+     - serious
+     - trig is synchronised and only a rising edge seen in IDLE starts a
+       pulse. A trig that is still high on the return to IDLE starts nothing.
+     - ``rtl/stim_seq.sv``. Held-trig case of the sequencer bench: not yet
+       built.

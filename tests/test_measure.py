@@ -1,0 +1,219 @@
+# ----------------------------------------------------------------------------
+# test_measure.py  known-answer tests of the bench measurements
+# ----------------------------------------------------------------------------
+
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import measure  # noqa: E402
+
+FULL_SCALE = 1.17e-3
+LSB = FULL_SCALE / 63
+
+
+# ----------------------------------------------------------------------------
+# Linearity
+# ----------------------------------------------------------------------------
+
+def ideal_codes():
+    return np.arange(64) * 1.86e-6
+
+
+def test_linearity_of_an_ideal_ramp_is_zero():
+    dnl, inl = measure.linearity(ideal_codes())
+    assert dnl == pytest.approx(0, abs=1e-12)
+    assert inl == pytest.approx(0, abs=1e-12)
+
+
+def test_dnl_of_a_short_major_step():
+    # A 32 that is 0.4 LSB light makes the 31 to 32 step 0.6 LSB, and the
+    # 32 to 33 step 1.4 LSB; end points stay, so the LSB is unchanged.
+    currents = ideal_codes()
+    currents[32:63] -= 0.4 * 1.86e-6
+    dnl, inl = measure.linearity(currents)
+    assert dnl == pytest.approx(0.4, rel=1e-9)
+    assert inl == pytest.approx(0.4, rel=1e-9)
+
+
+@pytest.mark.parametrize("order", ["rising", "falling"])
+def test_the_worst_dnl_is_taken_in_either_order(order):
+    currents = ideal_codes()
+    small, large = (0.1, -0.3) if order == "rising" else (-0.3, 0.1)
+    currents[10:] += small * 1.86e-6
+    currents[50:] += large * 1.86e-6
+    currents[63] = 63 * 1.86e-6
+    steps = np.diff(currents) / ((currents[63] - currents[0]) / 63) - 1
+    dnl, _ = measure.linearity(currents)
+    assert dnl == pytest.approx(np.max(np.abs(steps)))
+    assert dnl > 0.25
+
+
+def test_a_halved_current_is_not_read_as_linear():
+    currents = ideal_codes()
+    currents[40:] = currents[40:] / 2
+    dnl, inl = measure.linearity(currents)
+    assert dnl > 10 and inl > 10
+
+
+def test_a_reversed_sweep_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.linearity(-ideal_codes())
+
+
+def test_codes_file(tmp_path, capsys):
+    data = tmp_path / "codes.dat"
+    currents = ideal_codes()
+    currents[32:63] -= 0.2 * 1.86e-6
+    data.write_text("".join(f" {code} {value:.9e}\n" for code, value in enumerate(currents)))
+    assert measure.main(["codes", str(data)]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["dnl_lsb"]) == pytest.approx(0.2, rel=1e-6)
+
+
+@pytest.mark.parametrize("text", ["", "0 1e-6\n1 2e-6\n", "0 1e-6\nx y\n", "0 nan\n" * 64])
+def test_codes_file_that_is_short_or_garbled_fails(tmp_path, text):
+    data = tmp_path / "codes.dat"
+    data.write_text(text)
+    assert measure.main(["codes", str(data)]) == 1
+
+
+def test_missing_file_fails(tmp_path):
+    assert measure.main(["codes", str(tmp_path / "none.dat")]) == 1
+    assert measure.main(["pulse", str(tmp_path / "none.dat")]) == 1
+    assert measure.main(["loop", str(tmp_path / "none.dat")]) == 1
+
+
+# ----------------------------------------------------------------------------
+# Pulse
+# ----------------------------------------------------------------------------
+
+TAU = 100e-9
+OVERHEAD = 190e-6
+
+
+def synthetic_pulse(sign=1.0, swap=False, step=5e-9):
+    """One pulse of the bench's timing: FIRST at 23.5 us, 100 us phases, gap 10 us."""
+    time = np.arange(0, 300e-6, step)
+    clock = np.where((time % 1e-6) >= 0.5e-6, 1.8, 0.0)
+    delay = 2e-9
+    first = np.where((time >= 23.5e-6 + delay) & (time < 123.5e-6 + delay), 1.8, 0.0)
+    second = np.where((time >= 133.5e-6 + delay) & (time < 233.5e-6 + delay), 1.8, 0.0)
+
+    def shape(start, stop):
+        rise = 1 - np.exp(-np.clip(time - start, 0, None) / TAU)
+        fall = 1 - np.exp(-np.clip(time - stop, 0, None) / TAU)
+        return rise - fall
+
+    load = sign * FULL_SCALE * (-shape(23.5e-6, 123.5e-6) + shape(133.5e-6, 233.5e-6))
+    supply = np.abs(load) + OVERHEAD
+    if swap:
+        first, second = second, first
+    return time, load, supply, clock, first, second
+
+
+def test_pulse_known_answer():
+    figures = measure.pulse_figures(*synthetic_pulse(), level=0.9)
+    for charge in figures["phase_charge_nc"]:
+        assert charge == pytest.approx(117.0, rel=2e-3)
+    expected = TAU * math.log(FULL_SCALE / LSB) * 1e9
+    assert figures["settle_ns"] == pytest.approx([expected] * 4, rel=0.03)
+    assert figures["net_charge_pct"][0] == pytest.approx(0, abs=0.01)
+    assert figures["overhead_ua"][0] == pytest.approx(OVERHEAD * 1e6, rel=1e-3)
+
+
+def test_pulse_catches_a_slow_edge():
+    time, load, supply, clock, first, second = synthetic_pulse()
+    slow = (time >= 133.5e-6) & (time < 140e-6)
+    load[slow] = FULL_SCALE * (1 - np.exp(-(time[slow] - 133.5e-6) / (2 * TAU)))
+    figures = measure.pulse_figures(time, load, supply, clock, first, second, level=0.9)
+    assert figures["settle_ns"][2] == pytest.approx(2 * TAU * math.log(FULL_SCALE / LSB) * 1e9, rel=0.03)
+    assert figures["settle_ns"][0] < 0.6 * figures["settle_ns"][2]
+
+
+def test_pulse_in_the_wrong_direction_prints_negative_charge():
+    figures = measure.pulse_figures(*synthetic_pulse(sign=-1.0), level=0.9)
+    assert figures["phase_charge_nc"][0] == pytest.approx(-117.0, rel=2e-3)
+    assert figures["phase_charge_nc"][1] == pytest.approx(-117.0, rel=2e-3)
+
+
+def test_pulse_with_the_anodic_diagonal_first_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.pulse_figures(*synthetic_pulse(swap=True), level=0.9)
+
+
+@pytest.mark.parametrize("phase", [0, 1])
+def test_pulse_net_charge_from_either_phase(phase):
+    time, load, supply, clock, first, second = synthetic_pulse()
+    # Two percent more current in one phase leaves two percent of it behind.
+    window = (time < 128.5e-6) if phase == 0 else (time >= 128.5e-6)
+    load[window] *= 1.02
+    figures = measure.pulse_figures(time, load, supply, clock, first, second, level=0.9)
+    assert figures["net_charge_pct"][0] == pytest.approx(2 / 1.01, rel=0.01)
+
+
+def test_pulse_with_a_missing_phase_fails():
+    time, load, supply, clock, first, second = synthetic_pulse()
+    with pytest.raises(measure.MeasureError):
+        measure.pulse_figures(time, load, supply, clock, first, np.zeros_like(second), level=0.9)
+
+
+def test_pulse_file_round_trip(tmp_path, capsys):
+    signals = synthetic_pulse(step=20e-9)
+    time = signals[0]
+    data = tmp_path / "pulse.dat"
+    columns = np.column_stack([column for signal in signals[1:] for column in (time, signal)])
+    np.savetxt(data, columns, fmt="%.12e")
+    assert measure.main(["pulse", str(data)]) == 0
+    printed = capsys.readouterr().out.splitlines()
+    assert sum(line.startswith("settle_ns = ") for line in printed) == 4
+    assert sum(line.startswith("phase_charge_nc = ") for line in printed) == 2
+
+
+def test_pulse_file_with_unequal_columns_fails(tmp_path):
+    data = tmp_path / "pulse.dat"
+    data.write_text("0 1 0 1 0 1 0 1 0\n")
+    assert measure.main(["pulse", str(data)]) == 1
+
+
+# ----------------------------------------------------------------------------
+# Loop gain
+# ----------------------------------------------------------------------------
+
+def two_pole(frequency, dc=1000.0, first=1e3, second=1e6):
+    s = 1j * frequency
+    return dc / ((1 + s / first) * (1 + s / second))
+
+
+def test_phase_margin_of_two_poles():
+    frequency = np.logspace(0, 9, 2000)
+    ugf, margin = measure.phase_margin(frequency, two_pole(frequency))
+    # Unity gain where |T| = 1, found from the same expression.
+    exact = frequency[np.argmin(np.abs(np.abs(two_pole(frequency)) - 1))]
+    assert ugf == pytest.approx(exact, rel=0.01)
+    expected = 180 + math.degrees(np.angle(two_pole(np.array([ugf])))[0])
+    assert margin == pytest.approx(expected, abs=0.2)
+    assert 40 < margin < 60
+
+
+def test_phase_margin_drops_with_a_lower_second_pole():
+    frequency = np.logspace(0, 9, 2000)
+    _, good = measure.phase_margin(frequency, two_pole(frequency, second=10e6))
+    _, poor = measure.phase_margin(frequency, two_pole(frequency, second=0.3e6))
+    assert good > 80 and poor < 35
+
+
+def test_phase_margin_of_a_positive_loop_fails_its_limit():
+    frequency = np.logspace(0, 9, 2000)
+    _, margin = measure.phase_margin(frequency, -two_pole(frequency))
+    assert margin <= 0
+
+
+def test_loop_gain_below_one_fails():
+    frequency = np.logspace(0, 9, 100)
+    with pytest.raises(measure.MeasureError):
+        measure.phase_margin(frequency, 0.5 * np.ones_like(frequency))
