@@ -2,10 +2,6 @@
 * dc_controls.inc  static controls and latch nodesets of the DC benches
 * ----------------------------------------------------------------------------
 
-* Plain Newton iteration does not settle the regulated-cascode loop of the
-* sink from any start, so every solution goes straight to gmin stepping.
-.option noopiter
-
 * Code, polarity and enable
 .param code=63 cathodic=1
 .param bit_dac_en=1 bit_dummy=0 bit_dis=0

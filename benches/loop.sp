@@ -9,16 +9,14 @@
 rload ela elb 1k
 
 * ----------------------------------------------------------------------------
-* Probes
+* Probe
 * ----------------------------------------------------------------------------
 
-* The loop cannot be opened inside the sink, so it is measured closed, one
-* stage at a time. A test current at the bottom drain X gives the amplifier
-* gain A = -v(vcg)/v(x), and one at the cascode gate gives the follower gain
-* B = v(x)/v(vcg). The gate-source capacitance of the cascode couples the two
-* stages both ways, so T = A B reads the margin low, never high.
-iprobe_x   0 xdut.xsink.x   dc 0 ac 0
-iprobe_vcg 0 xdut.xsink.vcg dc 0 ac 0
+* The test source sits across the metal piece between X and the pair input
+* (xsense), so it adds a voltage in series with the loop while the DC point
+* stays closed. The pair's gate impedance is some thirty times that of X at
+* the crossover, so T = -v(x)/v(xsense) is the loop gain within a few percent.
+vinject xdut.xsink.xsense xdut.xsink.x dc 0 ac 1
 
 * ----------------------------------------------------------------------------
 * Codes 1, 8 and 63
@@ -38,16 +36,8 @@ foreach code 1 8 63
   end
   print pair_margin_v
 
-  alter @iprobe_x[acmag] = 1
-  alter @iprobe_vcg[acmag] = 0
   ac dec 40 1k 1g
-  let amplifier = -v(xdut.xsink.vcg) / v(xdut.xsink.x)
-  set amplifier_plot = $curplot
-
-  alter @iprobe_x[acmag] = 0
-  alter @iprobe_vcg[acmag] = 1
-  ac dec 40 1k 1g
-  let loop_gain = {$amplifier_plot}.amplifier * v(xdut.xsink.x) / v(xdut.xsink.vcg)
+  let loop_gain = -v(xdut.xsink.x) / v(xdut.xsink.xsense)
   let loop_real = real(loop_gain)
   let loop_imag = imag(loop_gain)
   wrdata loop_code{$code}.dat loop_real loop_imag

@@ -67,14 +67,18 @@ def wrdata_signals(path, count):
 # DAC linearity
 # ----------------------------------------------------------------------------
 
-def linearity(currents):
-    """Largest |DNL| and |INL| in LSB, end-point fit, codes 0 to 63 in order."""
+def linearity(currents, nominal=LSB_LOAD):
+    """Largest |DNL| and |INL| in LSB, end-point fit, codes 0 to 63 in order.
+
+    A sweep whose full scale is not above code 0 has no end-point LSB, so it
+    is judged against the nominal one and fails by a wide margin.
+    """
     currents = np.asarray(currents, dtype=float)
     if currents.shape != (CODES,):
         raise MeasureError(f"{currents.size} codes, expected {CODES}")
     lsb = (currents[-1] - currents[0]) / (CODES - 1)
     if not lsb > 0:
-        raise MeasureError("full scale is not above code 0, so the LSB is undefined")
+        lsb = nominal
     steps = np.diff(currents) / lsb
     dnl = steps - 1.0
     line = currents[0] + lsb * np.arange(CODES)

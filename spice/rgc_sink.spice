@@ -86,8 +86,11 @@ xmt_12  tail   VBP    VDDH   VDDH   sky130_fd_pr__pfet_g5v0d10v5 w=2       l=8  
 * The pair's n-well goes to VDDH, not to tail. With the well at its source the
 * threshold drops and the pair enters triode at code 63 (tt and ff_hot).
 * wide pair for gm at 11 uA a side, L = 4 um for amplifier gain
-xmpa    vcg    x      tail   VDDH   sky130_fd_pr__pfet_g5v0d10v5 w=60      l=4       ad=17.4   as=17.4   pd=120.6  ps=120.6
+xmpa    vcg    xsense tail   VDDH   sky130_fd_pr__pfet_g5v0d10v5 w=60      l=4       ad=17.4   as=17.4   pd=120.6  ps=120.6
 xmpb    mirror ref    tail   VDDH   sky130_fd_pr__pfet_g5v0d10v5 w=60      l=4       ad=17.4   as=17.4   pd=120.6  ps=120.6
+* The pair reads X through a short piece of metal 1, so the loop bench can
+* place its test source across it and measure the loop gain closed.
+rprobe  x      xsense sky130_fd_pr__res_generic_m1 w=0.5 l=0.5
 * mirror load, long for low gds
 xmna    vcg    mirror VSS    VSS    sky130_fd_pr__nfet_g5v0d10v5 w=4       l=4       ad=1.16   as=1.16   pd=8.58   ps=8.58
 xmnb    mirror mirror VSS    VSS    sky130_fd_pr__nfet_g5v0d10v5 w=4       l=4       ad=1.16   as=1.16   pd=8.58   ps=8.58
@@ -97,5 +100,13 @@ xmnb    mirror mirror VSS    VSS    sky130_fd_pr__nfet_g5v0d10v5 w=4       l=4  
 * ----------------------------------------
 * about 0.55 pF, so the crossover stays well below the x pole at code 1
 xcc     vcg    VSS    sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+
+* ----------------------------------------
+* Wire loads (estimates)
+* ----------------------------------------
+cw_x      x      VSS 50f
+cw_vcg    vcg    VSS 20f
+cw_ref    ref    VSS 10f
+cw_iin    IIN    VSS 20f
 
 .ends rgc_sink

@@ -60,9 +60,16 @@ def test_a_halved_current_is_not_read_as_linear():
     assert dnl > 10 and inl > 10
 
 
-def test_a_reversed_sweep_fails():
-    with pytest.raises(measure.MeasureError):
-        measure.linearity(-ideal_codes())
+def test_a_reversed_sweep_reads_two_lsb_of_dnl():
+    # Steps of -1 LSB against the nominal LSB of the load.
+    currents = -np.arange(64) * measure.LSB_LOAD
+    dnl, _ = measure.linearity(currents)
+    assert dnl == pytest.approx(2.0, rel=1e-9)
+
+
+def test_a_dead_sink_reads_one_lsb_of_dnl():
+    dnl, _ = measure.linearity(np.full(64, 2e-10))
+    assert dnl == pytest.approx(1.0, rel=1e-6)
 
 
 def test_codes_file(tmp_path, capsys):
