@@ -85,7 +85,8 @@ The findings of the first review of the plan are summarised below.
        overlap turns all four bridge switches on.
      - minor
      - A gap of zero runs as one cycle.
-     - ``rtl/stim_seq.sv``. Sequencer bench case with gap 0: not yet built.
+     - ``rtl/stim_seq.sv``; ``tests/test_trig.py`` runs a gap of 0 and checks
+       that no two switches of a leg or diagonal overlap.
    * - R9
      - DAC_EN fell on the edge that ends SECOND, so the DAC turned off while a
        diagonal still carried the current.
@@ -145,5 +146,5 @@ The second reading found the three cases below.
      - serious
      - trig is synchronised and only a rising edge seen in IDLE starts a
        pulse. A trig that is still high on the return to IDLE starts nothing.
-     - ``rtl/stim_seq.sv``. Held-trig case of the sequencer bench: not yet
-       built.
+     - ``rtl/stim_seq.sv``; ``tests/test_trig.py`` holds trig high for 1 ms
+       and expects one pulse, and fails on a sequencer that waits for a level.

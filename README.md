@@ -35,7 +35,38 @@ is a g5v0d10v5 transistor or a kit resistor or capacitor. VDDH is 3.0 V to
 
 ## 2. Results
 
-RESULTS_TABLE
+The figures below come from one whole `signoff run signoff/torvel.toml` of
+2026-12-20 on commit aad35c8, 42 minutes on 8 cores and 294 CPU minutes, with
+every block simulated from its schematic (no block is drawn yet). Each worst
+value names the corner where it was found. The run ended SIGNOFF OPEN, because
+the rows of the model, the sequencer's own benches and the flow are not built
+yet and stand in `signoff/pending`.
+
+| Row | Figure | Limit | Worst | Where | Status |
+|---|---|---|---|---|---|
+| (1) fs_current | full scale into 1 kOhm, each polarity | 1.1115 to 1.2285 mA | 1.1682 to 1.1773 mA | ss_cold, ff_hot | met, schematic |
+| (1) fs_current_mismatch | same, 30 samples a corner | 1.1115 to 1.2285 mA | 1.1503 to 1.1894 mA | ss_cold sample 11 | met, schematic |
+| (2) compliance | full scale, 1.8 kOhm against 1 kOhm, VDDH 3.0 V | -2 to 2 % | -0.0005 % (SNK 0.81 V) | ff_hot, 85 C | met, schematic |
+| (3) rout | output impedance, SNK at its row (2) voltage | at least 10 MOhm | 61.3 MOhm | ss_cold, 85 C | met, schematic |
+| (4) settling | within 1 LSB after each phase edge | at most 1000 ns | 39.0 ns | ss_cold | met, schematic |
+| (5) charge_balance | net charge of one pulse | at most 1 % | 0.0013 % | ff_hot | met, schematic |
+| (6) dnl | largest DNL, 30 samples a corner | at most 0.5 LSB | 0.123 LSB | ss_cold sample 12 | met, schematic |
+| (7) overhead | supply current beyond the load | at most 350 uA | 176.9 uA | tt | met, schematic |
+| stretch rout_stretch | output impedance at typical | at least 100 MOhm | 235.6 MOhm | tt | met, schematic |
+| stretch settling_stretch | settling | at most 300 ns | 39.0 ns | ss_cold | met, schematic |
+| function_typical | charge of each phase, from reset | 111.15 to 122.85 nC | 117.31 nC | tt | met, schematic |
+| function | charge of each phase, from reset | 111.15 to 122.85 nC | 116.82 to 117.73 nC | ss_cold, ff_hot | met, schematic |
+| cascode_loop | phase margin at codes 1, 8, 63 | at least 45 deg | 72.7 deg (code 1) | tt, -20 C | met, schematic |
+| sequencer_reset | unknown outputs after reset | 0 | not built | | pending |
+| sequencer_bench, sequencer_checks | self-checking bench | 0 failures, 1 check | not built | | pending |
+| model_agreement | model against transistors | at most 2 % | not built | | pending |
+| flow_setup, flow_hold, flow_routed | OpenROAD flow | slack at least 0, no violation | not built | | pending |
+
+The same run gives the figures below, which no row limits. The unity-gain
+frequency of the cascode loop is 5.7 MHz to 7.7 MHz, the pair margin of the
+auxiliary amplifier is at least 0.20 V (ss_cold, 85 C, code 63), and the INL
+is at most 0.004 LSB without mismatch. The planted fault (the auxiliary
+amplifier's inputs swapped) fails fs_current at every corner, as it must.
 
 ## 3. Commands
 
