@@ -26,8 +26,8 @@ $(BUILD)/rtl/stim_seq_cosim.vvp: $(RTL)
 # ----------------------------------------------------------------------------
 
 pulse: rtl
-	signoff sim $(CONFIG) pulse --corner tt
-	$(PYTHON) benches/plot_pulse.py $(BUILD)/signoff/torvel/spec/pulse doc/pulse_tt.png
+	signoff sim $(CONFIG) pulse --corner tt --out $(BUILD)/pulse
+	$(PYTHON) benches/plot_pulse.py $(BUILD)/pulse doc/pulse_tt.png
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off

@@ -18,6 +18,7 @@ import numpy as np
 
 LSB_LOAD = 1.17e-3 / 63          # 1 LSB at the load, A
 CODES = 64
+TAIL_CYCLES = 2
 
 
 class MeasureError(Exception):
@@ -159,11 +160,16 @@ def pulse_figures(time, load, supply, clock, first, second, level, tail=10e-6):
     if not first_off < second_on:
         raise MeasureError("the second phase starts before the first ends")
 
+    # The pulse ends where DISCHARGE begins, after the two TAIL cycles, so the
+    # net charge leaves out what the discharge switch moves.
+    period = float(np.median(np.diff(clock_edges)))
+    end = second_off + TAIL_CYCLES * period
+
     # Signs: a cathodic charge is drawn from ELB to ELA, so it counts
     # positive when the load current is negative.
     first_charge = -integral(time, load, first_on, second_on)
-    second_charge = integral(time, load, second_on, second_off + (second_on - first_off))
-    net = integral(time, load, first_on, second_off + (second_on - first_off))
+    second_charge = integral(time, load, second_on, end)
+    net = integral(time, load, first_on, end)
     phase = 0.5 * (abs(first_charge) + abs(second_charge))
     net_pct = abs(net) / phase * 100 if phase > 0 else math.inf
 

@@ -4,7 +4,9 @@ Torvel output stage: design notes
 
 Each note below records a first cut that did not work, its cause and its fix.
 The figures come from block testbenches run at tt, ss_cold and ff_hot while
-the blocks were designed, unless a note names a bench of the stage.
+the blocks were designed, which are not kept in the project, unless a note
+names a bench of the stage. Figures of the stage's benches come from the
+whole sign-off run recorded in the README.
 
 1. DAC (dac6)
 =============

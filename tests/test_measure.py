@@ -163,6 +163,18 @@ def test_pulse_net_charge_from_either_phase(phase):
     assert figures["net_charge_pct"][0] == pytest.approx(2 / 1.01, rel=0.01)
 
 
+def test_charge_after_the_pulse_is_left_out():
+    time, load, supply, clock, first, second = synthetic_pulse()
+    # A discharge current 5 us into DISCHARGE, which starts two cycles after
+    # the second phase.
+    load[(time > 240.5e-6) & (time < 241.5e-6)] += 1e-3
+    figures = measure.pulse_figures(time, load, supply, clock, first, second, level=0.9)
+    assert figures["net_charge_pct"][0] == pytest.approx(0, abs=0.01)
+    load[(time > 234.0e-6) & (time < 235.0e-6)] += 1e-3
+    figures = measure.pulse_figures(time, load, supply, clock, first, second, level=0.9)
+    assert figures["net_charge_pct"][0] == pytest.approx(100 * 1e-9 / 117.5e-9, rel=0.02)
+
+
 def test_pulse_with_a_missing_phase_fails():
     time, load, supply, clock, first, second = synthetic_pulse()
     with pytest.raises(measure.MeasureError):

@@ -76,8 +76,8 @@ SNK into `doc/pulse_tt.png`:
 
     make pulse
 
-The tests of the measurement code, of the latch check and of the build are run
-by:
+The tests of the measurement code, of the latch check and of the sequencer's
+trigger cases are run by:
 
     make test
 
@@ -86,7 +86,7 @@ by:
 ## 4. Tools
 
 The project needs ngspice 45 with its XSPICE code models (d_cosim and the
-Icarus shim), Icarus Verilog, Yosys, the SKY130 PDK under `PDK_ROOT`, Python 3
+Icarus shim), Icarus Verilog, the SKY130 PDK under `PDK_ROOT`, Python 3
 with NumPy, Matplotlib and pytest, and `signoff`, the sign-off command of the
 project. `.ci/run` installs the Python packages and checks for the rest. The
 last line of `signoff run` is the verdict, and only SIGNOFF PASS is signed
@@ -103,5 +103,5 @@ The repository is arranged as below.
 | `rtl/` | `stim_seq.sv` and its d_cosim wrapper |
 | `benches/` | ngspice decks `codes`, `compliance`, `rout`, `loop`, `pulse`, their shared includes, and `measure.py` |
 | `signoff/` | `torvel.toml`, the locked `torvel.limits.toml`, and `pending` |
-| `tests/` | tests of the measurement code and of the latch check, their cases, and planted faults |
+| `tests/` | tests of the measurement code, the latch check and the sequencer's trigger cases, their cases, and planted faults |
 | `doc/` | design review, design notes and plots |
