@@ -76,6 +76,14 @@ SNK into `doc/pulse_tt.png`:
 
     make pulse
 
+The plot below was made by `make pulse` on commit ef944c7. It shows the cathodic
+phase (negative from ELA to ELB), the gap with the dummy leg carrying the sink
+current, the anodic phase, and the discharge, after which no current flows
+through the load. That run gives 117.31 nC in each phase, a net charge of
+0.0013% and settling of 33 ns to 35 ns.
+
+![Full-scale pulse at typical](doc/pulse_tt.png)
+
 The tests of the measurement code, of the latch check and of the sequencer's
 trigger cases are run by:
 
