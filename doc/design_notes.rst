@@ -80,8 +80,9 @@ copy of the sink. A second probe, a current into the cascode bias, read the
 margin at code 1 up to 11 deg high. The pair now reads X through a short piece
 of metal 1 (rprobe), and the loop bench places an AC voltage source across it.
 The pair's gate impedance is some thirty times that of X at the crossover, so
-this voltage injection reads the loop gain directly. At tt it gives 73 deg to
-82 deg and 6.0 MHz to 7.5 MHz, in line with the reference.
+this voltage injection reads the loop gain directly. At tt the sign-off run
+gives 72.7 deg to 82.5 deg and 5.9 MHz to 7.5 MHz, in line with the
+reference.
 
 3. H-bridge (hbridge)
 =====================
@@ -163,8 +164,8 @@ from its own plot by name.
 -----------------------------
 
 A code sweep was planned at about 20 s a corner. In the whole stage every
-point of the DC sweep falls back to dynamic gmin stepping, and one sweep takes
-about 100 s to 120 s at tt. The sink alone converges from the previous point
+point of the DC sweep falls back to dynamic gmin stepping, and one sweep took
+100 s to 140 s at tt in single runs of the codes bench (signoff sim). The sink alone converges from the previous point
 once the kit's "hs" behaviour of ngspice is turned off, but the stage still
 does not, because the level-shifter latches flip between points. The sweep is
 kept as one DC analysis with a check of every latch at every point. The
