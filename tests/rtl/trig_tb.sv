@@ -39,6 +39,11 @@ module trig_tb;
         end
     endtask
 
+    task automatic request(input integer hold_ns);
+        #200 trig = 1'b1;
+        #(hold_ns) trig = 1'b0;
+    endtask
+
     task automatic wait_idle();
         @(posedge clk);
         while (busy) @(posedge clk);
@@ -51,25 +56,21 @@ module trig_tb;
 
         // Held trig: one request, one pulse, however long trig stays high.
         pulses = 0;
-        #200 trig = 1'b1;
-        #1000000 trig = 1'b0;
+        request(1000000);
         wait_idle();
         check("held trig gives one pulse", pulses == 1);
 
         // Trig during a pulse is ignored.
         pulses = 0;
-        #200 trig = 1'b1;
-        #3000 trig = 1'b0;
-        #60000 trig = 1'b1;
-        #3000 trig = 1'b0;
+        request(3000);
+        #59800 request(3000);
         wait_idle();
         check("trig during a pulse is ignored", pulses == 1);
 
         // Width zero starts nothing.
         pulses = 0;
         width = 8'd0;
-        #200 trig = 1'b1;
-        #3000 trig = 1'b0;
+        request(3000);
         repeat (40) @(posedge clk);
         check("width zero starts no pulse", pulses == 0 && !busy);
         width = 8'd100;
@@ -78,8 +79,7 @@ module trig_tb;
         pulses = 0;
         gap = 8'd0;
         first_cycles = 0;
-        #200 trig = 1'b1;
-        #3000 trig = 1'b0;
+        request(3000);
         wait_idle();
         check("gap zero still gives one pulse", pulses == 1);
         check("first phase lasts width cycles", first_cycles == 100);
