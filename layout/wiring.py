@@ -1,0 +1,249 @@
+# ----------------------------------------------------------------------------
+# wiring.py  device rows, routing channels and trunks
+# ----------------------------------------------------------------------------
+
+import klayout.db as db
+
+from devices import (Canvas, HVI_ENC, HVNTM_ENC, IMPLANT, M1_WIDTH, TAP_SPACE, TAP_WIDTH,
+                     VIA1, WELL_ENC, cut_array, mos, snap, tap_ring)
+
+# A block is a stack of device rows. Each row sits in its own tap ring, and
+# every terminal of the row rises on met1 into the channel above it, where
+# each net has a horizontal met2 track. A net that more than one channel uses,
+# or that is labelled, also gets a vertical met3 trunk on the right of the
+# rows, with via2 down to each of its tracks.
+
+TRACK_WIDTH   = 0.40
+TRACK_SPACE   = 0.30
+TRUNK_WIDTH   = 0.60
+TRUNK_SPACE   = 0.40
+CHANNEL_MARGIN = 0.60
+DEVICE_GAP    = 0.50
+
+
+class Pin:
+    def __init__(self, x, y, net, width=M1_WIDTH):
+        self.x, self.y, self.net, self.width = x, y, net, width
+
+
+class Device:
+    """A transistor waiting for its place in a row."""
+
+    def __init__(self, w, l, nf, nets, pad="right", first="s", name=""):
+        self.w, self.l, self.nf = w, l, nf
+        self.nets = nets
+        self.pad = pad
+        self.first = first
+        self.name = name
+        self.drawn = None
+
+    def width(self):
+        length = self.nf * self.l + (self.nf + 1) * 0.29
+        return length + 0.64
+
+    def draw(self, canvas, kind, x, y):
+        pad_room = 0.64
+        left = x + (pad_room if self.pad == "left" else 0)
+        self.drawn = mos(canvas, kind, left, y, self.w, self.l, self.nf, pad=self.pad, first=self.first)
+        pins = []
+        for cx, low, high, role in self.drawn.stripes:
+            pins.append(Pin(cx, low, self.nets[role]))
+        px, py = self.drawn.gate
+        pins.append(Pin(px, py - 0.16, self.nets["g"], 0.32))
+        return pins
+
+
+class Spacer:
+    def __init__(self, width):
+        self.size = width
+        self.drawn = None
+
+    def width(self):
+        return self.size
+
+    def draw(self, canvas, kind, x, y):
+        return []
+
+
+class Row:
+    def __init__(self, kind, supply, items, gap=DEVICE_GAP, extra_nets=()):
+        self.kind = kind
+        self.supply = supply
+        self.items = items
+        self.gap = gap
+        self.extra_nets = list(extra_nets)
+        self.pins = []
+        self.ring = None
+
+    def height(self):
+        return max((item.w + 0.13 + 0.70) for item in self.items if isinstance(item, Device))
+
+    def length(self):
+        return sum(item.width() for item in self.items) + self.gap * (len(self.items) - 1)
+
+
+class Block:
+    """Rows stacked from the bottom, with their channels and trunks.
+
+    Each row is drawn in a cell of its own at y = 0, so that the height of the
+    channel below it is known before it is placed; the block is flattened at
+    the end.
+    """
+
+    def __init__(self, canvas, widths=None, trunk_widths=None):
+        self.canvas = canvas
+        self.widths = widths or {}
+        self.trunk_widths = trunk_widths or {}
+        self.rows = []
+        self.channels = []
+        self.trunks = {}
+        self.offsets = []
+
+    def add(self, row):
+        self.rows.append(row)
+        return row
+
+    def width_of(self, net):
+        return self.widths.get(net, TRACK_WIDTH)
+
+    def draw_row(self, index, row):
+        canvas = Canvas(self.canvas.layout, f"{self.canvas.cell.name}_row{index}")
+        inner_x0 = TAP_WIDTH + 0.6
+        inner_y0 = TAP_WIDTH
+        x = inner_x0 + TAP_SPACE
+        device_y = inner_y0 + TAP_SPACE + 0.13
+        diffs = []
+        for item in row.items:
+            row.pins += item.draw(canvas, row.kind, x, device_y)
+            if isinstance(item, Device):
+                diffs.append(item.drawn.diff)
+            x += item.width() + row.gap
+        x -= row.gap
+        inner_x1 = x + TAP_SPACE
+        inner_y1 = device_y + row.height() - 0.13 + TAP_SPACE
+        box = (min(d[0] for d in diffs), min(d[1] for d in diffs),
+               max(d[2] for d in diffs), max(d[3] for d in diffs))
+        implant = "nsdm" if row.kind == "n" else "psdm"
+        canvas.rect(implant, box[0] - IMPLANT, box[1] - IMPLANT, box[2] + IMPLANT, box[3] + IMPLANT)
+        if row.kind == "n":
+            canvas.rect("hvntm", box[0] - HVNTM_ENC, box[1] - HVNTM_ENC, box[2] + HVNTM_ENC, box[3] + HVNTM_ENC)
+        contact_x = inner_x0 - TAP_WIDTH / 2
+        outer, pads = tap_ring(canvas, "p" if row.kind == "n" else "n",
+                               inner_x0, inner_y0, inner_x1, inner_y1, contacts=[contact_x])
+        for px, py in pads:
+            row.pins.append(Pin(px, py - 0.16, row.supply, 0.32))
+        margin = HVI_ENC + (WELL_ENC if row.kind == "p" else 0)
+        canvas.rect("hvi", outer[0] - margin, outer[1] - margin, outer[2] + margin, outer[3] + margin)
+        row.ring = outer
+        row.canvas = canvas
+
+    def build(self, trunk_nets=(), order=None, gaps=None):
+        """Draw the rows, assign trunks, pack the channels and wire it all."""
+        for index, row in enumerate(self.rows):
+            self.draw_row(index, row)
+
+        use = {}
+        for index, row in enumerate(self.rows):
+            for net in set(pin.net for pin in row.pins) | set(row.extra_nets):
+                use.setdefault(net, []).append(index)
+        nets = [net for net in use if len(use[net]) > 1 or net in trunk_nets]
+        if order:
+            nets.sort(key=lambda net: order.index(net) if net in order else len(order))
+        right = max(row.ring[2] for row in self.rows) + WELL_ENC + HVI_ENC
+        x = right + 1.0
+        for net in nets:
+            width = self.trunk_widths.get(net, TRUNK_WIDTH)
+            self.trunks[net] = (x, x + width)
+            x += width + TRUNK_SPACE
+        self.right_edge = x - TRUNK_SPACE
+
+        # stack rows and channels
+        y = 0.0
+        for index, row in enumerate(self.rows):
+            margin = WELL_ENC if row.kind == "p" else 0.0
+            offset = y - (row.ring[1] - margin)
+            self.offsets.append(offset)
+            self.canvas.cell.insert(db.CellInstArray(row.canvas.cell.cell_index(),
+                                                     db.Trans(0, round(offset / self.canvas.dbu))))
+            for pin in row.pins:
+                pin.y += offset
+            bottom = row.ring[3] + offset + margin + CHANNEL_MARGIN
+            channel = {"row": row, "bottom": bottom, "spans": {}, "tracks": {}}
+            for pin in row.pins:
+                low, high = channel["spans"].get(pin.net, (pin.x, pin.x))
+                channel["spans"][pin.net] = (min(low, pin.x - pin.width / 2), max(high, pin.x + pin.width / 2))
+            for net in row.extra_nets:
+                channel["spans"].setdefault(net, (row.ring[0], row.ring[0] + 1.0))
+            self.pack(channel)
+            self.channels.append(channel)
+            y = channel["top"] + CHANNEL_MARGIN + (gaps or {}).get(index, 0.0)
+        self.top = y
+
+        canvas = self.canvas
+        for channel in self.channels:
+            row = channel["row"]
+            for pin in row.pins:
+                ty0, ty1 = channel["tracks"][pin.net]
+                via_y = (ty0 + ty1) / 2
+                canvas.rect("met1", pin.x - pin.width / 2, pin.y, pin.x + pin.width / 2, via_y)
+                canvas.rect("met1", pin.x - 0.16, via_y - 0.16, pin.x + 0.16, via_y + 0.16)
+                canvas.rect("via1", pin.x - VIA1 / 2, via_y - VIA1 / 2, pin.x + VIA1 / 2, via_y + VIA1 / 2)
+            for net, (x0, x1) in channel["spans"].items():
+                ty0, ty1 = channel["tracks"][net]
+                if net in self.trunks:
+                    tx0, tx1 = self.trunks[net]
+                    canvas.rect("met2", x0 - 0.1, ty0, tx1, ty1)
+                    cut_array(canvas, "via2", tx0, ty0, tx1, ty1, 0.2, 0.4, 0.1)
+                else:
+                    canvas.rect("met2", x0 - 0.1, ty0, x1 + 0.1, ty1)
+
+        for net, (tx0, tx1) in self.trunks.items():
+            ys = [y for channel in self.channels if net in channel["tracks"] for y in channel["tracks"][net]]
+            canvas.rect("met3", tx0, min(ys), tx1, max(ys))
+
+    def pack(self, channel):
+        """Left-edge packing of nets into tracks, bottom up."""
+        spans = dict(channel["spans"])
+        for net in list(spans):
+            if net in self.trunks:
+                spans[net] = (spans[net][0], self.trunks[net][1])
+        lanes = []
+        for net in sorted(spans, key=lambda n: (spans[n][0], n)):
+            low, high = spans[net]
+            for lane in lanes:
+                if lane["end"] + 1.0 < low:
+                    lane["nets"].append(net)
+                    lane["end"] = high
+                    break
+            else:
+                lanes.append({"nets": [net], "end": high})
+        y = channel["bottom"]
+        for lane in lanes:
+            width = max(self.width_of(net) for net in lane["nets"])
+            for net in lane["nets"]:
+                channel["tracks"][net] = (snap(y), snap(y + width))
+            y += width + TRACK_SPACE
+        channel["top"] = y - TRACK_SPACE
+
+    def flatten(self):
+        self.canvas.cell.flatten(-1, True)
+
+    # ------------------------------------------------------------------
+    # Labels
+    # ------------------------------------------------------------------
+
+    def label(self, net, text=None):
+        """Label a net on its trunk, or on its first track."""
+        text = text or net
+        if net in self.trunks:
+            tx0, tx1 = self.trunks[net]
+            ys = [y for channel in self.channels if net in channel["tracks"] for y in channel["tracks"][net]]
+            self.canvas.label("met3", (tx0 + tx1) / 2, max(ys) - 0.2, text)
+            return
+        for channel in self.channels:
+            if net in channel["tracks"]:
+                ty0, ty1 = channel["tracks"][net]
+                x0, _ = channel["spans"][net]
+                self.canvas.label("met2", x0 + 0.1, (ty0 + ty1) / 2, text)
+                return
+        raise KeyError(net)
