@@ -52,11 +52,4 @@ xnouty2    OUTY2     OUTY1     VSS       VSS       sky130_fd_pr__nfet_g5v0d10v5 
 xpouty3    OUT_B     OUTY2     VDDH      VDDH      sky130_fd_pr__pfet_g5v0d10v5  w=8     l=0.5  ad=2.32   as=2.32   pd=16.58   ps=16.58   $ as xpoutx3
 xnouty3    OUT_B     OUTY2     VSS       VSS       sky130_fd_pr__nfet_g5v0d10v5  w=4     l=0.5  ad=1.16   as=1.16   pd=8.58    ps=8.58    $ as xnoutx3
 
-* ----------------------------------------------------------------------------
-* Wire loads (estimates)
-* ----------------------------------------------------------------------------
-
-cw_x      X      VSS 3f
-cw_y      Y      VSS 3f
-
 .ends lvlshift

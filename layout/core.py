@@ -1,0 +1,38 @@
+# ----------------------------------------------------------------------------
+# core.py  GDS of the drawn core blocks
+# ----------------------------------------------------------------------------
+
+import sys
+from pathlib import Path
+
+import klayout.db as db
+
+sys.path.insert(0, str(Path(__file__).parent))
+
+import lvlshift
+
+BLOCKS = {
+    "lvlshift": lvlshift.draw,
+}
+
+
+def write(name, draw, folder):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    canvas = draw(layout)
+    for cell in list(layout.each_cell()):
+        if cell.cell_index() != canvas.cell.cell_index():
+            cell.delete()
+    layout.write(str(folder / f"{name}.gds"))
+
+
+def main():
+    folder = Path("build/gds")
+    folder.mkdir(parents=True, exist_ok=True)
+    names = sys.argv[1:] or list(BLOCKS)
+    for name in names:
+        write(name, BLOCKS[name], folder)
+
+
+if __name__ == "__main__":
+    main()
