@@ -9,10 +9,14 @@ import klayout.db as db
 
 sys.path.insert(0, str(Path(__file__).parent))
 
+import hbridge
 import lvlshift
+import rgc_sink
 
 BLOCKS = {
+    "hbridge": hbridge.draw,
     "lvlshift": lvlshift.draw,
+    "rgc_sink": rgc_sink.draw,
 }
 
 

@@ -337,14 +337,12 @@ def mim(canvas, x, y, w, l):
     """cap_mim_m3_1 of w by l: met3 bottom plate, capm top plate reached on met4.
 
     Returns the met4 box over the top plate and the met3 box of the bottom
-    plate's own tab on the right, where met4 comes down through via3.
+    plate, which reaches 1.5 um past the top plate on the right.
     """
     canvas.rect("capm", x, y, x + w, y + l)
-    canvas.rect("met3", x - 0.2, y - 0.2, x + w + 1.66, y + l + 0.2)
+    bottom = (x - 0.2, y - 0.2, x + w + 1.5, y + l + 0.2)
+    canvas.rect("met3", *bottom)
     cut_array(canvas, "via3", x, y, x + w, y + l, VIA3, 0.4, 0.3)
     top = (x + 0.195, y + 0.195, x + w - 0.195, y + l - 0.195)
     canvas.rect("met4", *top)
-    tab = (x + w + 1.16, y - 0.14, x + w + 1.64, y + l + 0.14)
-    cut_array(canvas, "via3", *tab, VIA3, 0.4, 0.065)
-    canvas.rect("met4", *tab)
-    return top, tab
+    return top, bottom

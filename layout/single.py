@@ -46,9 +46,9 @@ def metal_cell(layout):
 
 def mim_cell(layout):
     canvas = Canvas(layout, "single_mim")
-    top, tab = mim(canvas, 0, 0, 16, 16)
+    top, bottom = mim(canvas, 0, 0, 16, 16)
     canvas.label("met4", 8, 8, "T")
-    canvas.label("met4", (tab[0] + tab[2]) / 2, 8, "B")
+    canvas.label("met3", bottom[2] - 0.5, 8, "B")
     return canvas
 
 

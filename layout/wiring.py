@@ -5,7 +5,7 @@
 import klayout.db as db
 
 from devices import (Canvas, HVI_ENC, HVNTM_ENC, IMPLANT, M1_WIDTH, TAP_SPACE, TAP_WIDTH,
-                     VIA1, WELL_ENC, cut_array, mos, snap, tap_ring)
+                     VIA1, WELL_ENC, cut_array, mos, res_high_po, res_m1, snap, tap_ring)
 
 # A block is a stack of device rows. Each row sits in its own tap ring, and
 # every terminal of the row rises on met1 into the channel above it, where
@@ -53,6 +53,61 @@ class Device:
         return pins
 
 
+class Resistor:
+    """A res_high_po standing upright in its own substrate ring.
+
+    The bottom head reaches the channel through a met1 riser on the left of
+    the ring, so that it does not cross the top head.
+    """
+
+    def __init__(self, w, l, nets):
+        self.w, self.l = w, l
+        self.nets = nets
+        self.drawn = None
+
+    def width(self):
+        return 1.4 + 2 * (0.48 + 0.29) + self.w
+
+    def height(self):
+        return self.l + 2 * 2.08 + 2 * (0.48 + 0.29)
+
+    def draw(self, canvas, kind, x, y):
+        body_x = x + 1.4 + 0.48 + 0.29
+        body_y = y + 0.48 + 0.29 + 2.08
+        heads, outer = res_high_po(canvas, body_x, body_y, self.w, self.l)
+        self.drawn = outer
+        bottom, top = heads
+        riser = x + 0.5
+        canvas.rect("met1", x, bottom[1], bottom[2], bottom[1] + 1.5)
+        corner_x, corner_y = outer[2] - 0.145, outer[3] - 0.145
+        canvas.rect("mcon", corner_x - 0.085, corner_y - 0.085, corner_x + 0.085, corner_y + 0.085)
+        canvas.rect("met1", corner_x - 0.16, corner_y - 0.16, corner_x + 0.16, corner_y + 0.16)
+        return [Pin(riser, bottom[1], self.nets["bottom"], 1.0),
+                Pin((top[0] + top[2]) / 2, top[1], self.nets["top"], 1.0),
+                Pin(corner_x, corner_y - 0.16, self.nets["ring"], 0.32)]
+
+
+class MetalResistor:
+    """A res_generic_m1 lying flat, with a riser at each end."""
+
+    def __init__(self, w, l, nets):
+        self.w, self.l = w, l
+        self.nets = nets
+        self.drawn = None
+
+    def width(self):
+        return self.l + 0.6
+
+    def height(self):
+        return self.w + 0.83
+
+    def draw(self, canvas, kind, x, y):
+        low, high = res_m1(canvas, x + 0.3, y, self.w, self.l, vertical=False)
+        self.drawn = (x, y, x + self.width(), y + self.w)
+        return [Pin((low[0] + low[2]) / 2, low[1], self.nets["a"], 0.26),
+                Pin((high[0] + high[2]) / 2, high[1], self.nets["b"], 0.26)]
+
+
 class Spacer:
     def __init__(self, width):
         self.size = width
@@ -76,7 +131,8 @@ class Row:
         self.ring = None
 
     def height(self):
-        return max((item.w + 0.13 + 0.70) for item in self.items if isinstance(item, Device))
+        return max((item.w + 0.13 + 0.70) if isinstance(item, Device) else item.height()
+                   for item in self.items if not isinstance(item, Spacer))
 
     def length(self):
         return sum(item.width() for item in self.items) + self.gap * (len(self.items) - 1)
@@ -106,12 +162,20 @@ class Block:
     def width_of(self, net):
         return self.widths.get(net, TRACK_WIDTH)
 
-    def draw_row(self, index, row):
+    def draw_row(self, index, row, shift):
         canvas = Canvas(self.canvas.layout, f"{self.canvas.cell.name}_row{index}")
-        inner_x0 = TAP_WIDTH + 0.6
+        row.canvas = canvas
+        inner_x0 = TAP_WIDTH + 0.6 + shift
         inner_y0 = TAP_WIDTH
         x = inner_x0 + TAP_SPACE
         device_y = inner_y0 + TAP_SPACE + 0.13
+        if row.kind == "r":
+            for item in row.items:
+                row.pins += item.draw(canvas, row.kind, x, device_y)
+                x += item.width() + row.gap
+            box = canvas.bbox()
+            row.ring = (box[0], box[1], box[2], box[3])
+            return
         diffs = []
         for item in row.items:
             row.pins += item.draw(canvas, row.kind, x, device_y)
@@ -135,27 +199,41 @@ class Block:
         margin = HVI_ENC + (WELL_ENC if row.kind == "p" else 0)
         canvas.rect("hvi", outer[0] - margin, outer[1] - margin, outer[2] + margin, outer[3] + margin)
         row.ring = outer
-        row.canvas = canvas
 
-    def build(self, trunk_nets=(), order=None, gaps=None):
-        """Draw the rows, assign trunks, pack the channels and wire it all."""
+    def build(self, trunk_nets=(), order=None, gaps=None, left=(), both=()):
+        """Draw the rows, assign trunks, pack the channels and wire it all.
+
+        Rows are centred on one axis. Trunks sit on the right of the rows,
+        those named in left on the left, and those in both on each side.
+        """
+        longest = max(row.length() for row in self.rows)
         for index, row in enumerate(self.rows):
-            self.draw_row(index, row)
+            self.draw_row(index, row, (longest - row.length()) / 2)
 
         use = {}
         for index, row in enumerate(self.rows):
             for net in set(pin.net for pin in row.pins) | set(row.extra_nets):
                 use.setdefault(net, []).append(index)
-        nets = [net for net in use if len(use[net]) > 1 or net in trunk_nets]
+        nets = [net for net in use if len(use[net]) > 1 or net in trunk_nets or net in left or net in both]
         if order:
             nets.sort(key=lambda net: order.index(net) if net in order else len(order))
         right = max(row.ring[2] for row in self.rows) + WELL_ENC + HVI_ENC
-        x = right + 1.0
+        start = min(row.ring[0] for row in self.rows) - WELL_ENC - HVI_ENC
+        x_right = right + 1.0
+        x_left = start - 1.0
+        self.trunks = {}
         for net in nets:
             width = self.trunk_widths.get(net, TRUNK_WIDTH)
-            self.trunks[net] = (x, x + width)
-            x += width + TRUNK_SPACE
-        self.right_edge = x - TRUNK_SPACE
+            spots = []
+            if net in left or net in both:
+                spots.append((x_left - width, x_left))
+                x_left -= width + TRUNK_SPACE
+            if net not in left:
+                spots.append((x_right, x_right + width))
+                x_right += width + TRUNK_SPACE
+            self.trunks[net] = spots
+        self.right_edge = x_right - TRUNK_SPACE
+        self.left_edge = x_left + TRUNK_SPACE
 
         # stack rows and channels
         y = 0.0
@@ -185,28 +263,39 @@ class Block:
             for pin in row.pins:
                 ty0, ty1 = channel["tracks"][pin.net]
                 via_y = (ty0 + ty1) / 2
+                if pin.width >= 0.6:
+                    canvas.rect("met1", pin.x - pin.width / 2, pin.y, pin.x + pin.width / 2, ty1)
+                    cut_array(canvas, "via1", pin.x - pin.width / 2, ty0, pin.x + pin.width / 2, ty1,
+                              VIA1, 0.32, 0.085)
+                    continue
                 canvas.rect("met1", pin.x - pin.width / 2, pin.y, pin.x + pin.width / 2, via_y)
                 canvas.rect("met1", pin.x - 0.16, via_y - 0.16, pin.x + 0.16, via_y + 0.16)
                 canvas.rect("via1", pin.x - VIA1 / 2, via_y - VIA1 / 2, pin.x + VIA1 / 2, via_y + VIA1 / 2)
-            for net, (x0, x1) in channel["spans"].items():
+            for net in channel["spans"]:
+                x0, x1 = self.extent(channel, net)
                 ty0, ty1 = channel["tracks"][net]
-                if net in self.trunks:
-                    tx0, tx1 = self.trunks[net]
-                    canvas.rect("met2", x0 - 0.1, ty0, tx1, ty1)
+                canvas.rect("met2", x0, ty0, x1, ty1)
+                for tx0, tx1 in self.trunks.get(net, []):
                     cut_array(canvas, "via2", tx0, ty0, tx1, ty1, 0.2, 0.4, 0.1)
-                else:
-                    canvas.rect("met2", x0 - 0.1, ty0, x1 + 0.1, ty1)
 
-        for net, (tx0, tx1) in self.trunks.items():
+        for net, spots in self.trunks.items():
             ys = [y for channel in self.channels if net in channel["tracks"] for y in channel["tracks"][net]]
-            canvas.rect("met3", tx0, min(ys), tx1, max(ys))
+            for tx0, tx1 in spots:
+                canvas.rect("met3", tx0, min(ys), tx1, max(ys))
+
+    def trunk_top(self, net):
+        return max(y for channel in self.channels if net in channel["tracks"] for y in channel["tracks"][net])
+
+    def extent(self, channel, net):
+        x0, x1 = channel["spans"][net]
+        x0, x1 = x0 - 0.1, x1 + 0.1
+        for tx0, tx1 in self.trunks.get(net, []):
+            x0, x1 = min(x0, tx0), max(x1, tx1)
+        return x0, x1
 
     def pack(self, channel):
         """Left-edge packing of nets into tracks, bottom up."""
-        spans = dict(channel["spans"])
-        for net in list(spans):
-            if net in self.trunks:
-                spans[net] = (spans[net][0], self.trunks[net][1])
+        spans = {net: self.extent(channel, net) for net in channel["spans"]}
         lanes = []
         for net in sorted(spans, key=lambda n: (spans[n][0], n)):
             low, high = spans[net]
@@ -232,18 +321,19 @@ class Block:
     # Labels
     # ------------------------------------------------------------------
 
-    def label(self, net, text=None):
-        """Label a net on its trunk, or on its first track."""
+    def label(self, net, text=None, where="trunk"):
+        """Label a net on its trunk, or on a track at its start or centre."""
         text = text or net
-        if net in self.trunks:
-            tx0, tx1 = self.trunks[net]
+        if net in self.trunks and where == "trunk":
+            tx0, tx1 = self.trunks[net][-1]
             ys = [y for channel in self.channels if net in channel["tracks"] for y in channel["tracks"][net]]
             self.canvas.label("met3", (tx0 + tx1) / 2, max(ys) - 0.2, text)
             return
         for channel in self.channels:
             if net in channel["tracks"]:
                 ty0, ty1 = channel["tracks"][net]
-                x0, _ = channel["spans"][net]
-                self.canvas.label("met2", x0 + 0.1, (ty0 + ty1) / 2, text)
+                x0, x1 = channel["spans"][net]
+                x = (x0 + x1) / 2 if where == "centre" else x0 + 0.1
+                self.canvas.label("met2", x, (ty0 + ty1) / 2, text)
                 return
         raise KeyError(net)

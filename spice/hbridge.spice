@@ -61,17 +61,6 @@ xndumn_p   PREDUMN   ONDUM     VSS       VSS       sky130_fd_pr__nfet_g5v0d10v5 
 xpdumn_d   GDUMN     PREDUMN   VDDH      VDDH      sky130_fd_pr__pfet_g5v0d10v5  w=20    l=0.5  ad=5.8    as=5.8    pd=40.58   ps=40.58   $ as xpbota_d
 xndumn_d   GDUMN     PREDUMN   VSS       VSS       sky130_fd_pr__nfet_g5v0d10v5  w=10    l=0.5  ad=2.9    as=2.9    pd=20.58   ps=20.58   $ as xnbota_d
 
-* ----------------------------------------------------------------------------
-* Wire loads (estimates)
-* ----------------------------------------------------------------------------
-
-cw_gtopa  GTOPA  VSS 30f
-cw_gtopb  GTOPB  VSS 30f
-cw_gbota  GBOTA  VSS 30f
-cw_gbotb  GBOTB  VSS 30f
-cw_gdump  GDUMP  VSS 15f
-cw_gdumn  GDUMN  VSS 30f
-
 .ends hbridge
 
 * ----------------------------------------------------------------------------

@@ -101,12 +101,4 @@ xmnb    mirror mirror VSS    VSS    sky130_fd_pr__nfet_g5v0d10v5 w=4       l=4  
 * about 0.55 pF, so the crossover stays well below the x pole at code 1
 xcc     vcg    VSS    sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 
-* ----------------------------------------
-* Wire loads (estimates)
-* ----------------------------------------
-cw_x      x      VSS 50f
-cw_vcg    vcg    VSS 20f
-cw_ref    ref    VSS 10f
-cw_iin    IIN    VSS 20f
-
 .ends rgc_sink

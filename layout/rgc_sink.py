@@ -1,0 +1,119 @@
+# ----------------------------------------------------------------------------
+# rgc_sink.py  placement of the regulated-cascode sink
+# ----------------------------------------------------------------------------
+
+from devices import Canvas, cut_array, mim, via_stack
+from wiring import Block, Device, MetalResistor, Row
+
+PORTS = ["VDDH", "VSS", "IIN", "OUT", "VBP"]
+PROBES = ["x", "xsense", "vcg", "tail", "ref", "mirror", "vbc"]
+
+# ----------------------------------------------------------------------------
+# Sizes, as in the schematic (um)
+# ----------------------------------------------------------------------------
+
+MIRROR_W, MIRROR_L, MIRROR_NF = 40.0, 2.0, 4      # a unit of M1 and M2
+CASCODE_W, CASCODE_L, CASCODE_NF = 50.0, 1.0, 4   # a unit of M3 and M4
+INPUT_UNITS, OUTPUT_UNITS = 2, 20
+TAIL_W, TAIL_L, TAIL_UNITS = 2.0, 8.0, 12
+PAIR_W, PAIR_L, PAIR_PARTS = 60.0, 4.0, 2         # each side in PAIR_PARTS pieces
+LOAD_W, LOAD_L = 4.0, 4.0
+BIAS_P = (2.0, 8.0)
+BIAS_N = (1.0, 8.0)
+PROBE_W, PROBE_L = 0.5, 0.5
+CAP_W, CAP_L = 16.0, 16.0
+
+# Load-current nets, for 1.17 mA: track and trunk widths in um
+TRACKS = {"VSS": 3.0, "x": 3.0, "OUT": 3.0}
+TRUNKS = {"VSS": 4.0, "x": 4.0, "OUT": 4.0}
+
+
+def unit_rows(input_nets, output_nets, dummy_nets, w, l, nf):
+    """Two rows of units, inputs at the centre of each, a dummy at each end.
+
+    Each row holds half of the output units and half of the inputs, so the
+    inputs share the outputs' centroid in both directions.
+    """
+    per_row = OUTPUT_UNITS // 2
+    rows = []
+    for _ in range(2):
+        units = [Device(w / nf, l, nf, output_nets) for _ in range(per_row)]
+        middle = per_row // 2
+        for k in range(INPUT_UNITS // 2):
+            units.insert(middle, Device(w / nf, l, nf, input_nets))
+        rows.append([Device(w / nf, l, nf, dummy_nets)] + units + [Device(w / nf, l, nf, dummy_nets)])
+    return rows
+
+
+def draw(layout):
+    canvas = Canvas(layout, "rgc_sink")
+    block = Block(canvas, widths=TRACKS, trunk_widths=TRUNKS)
+    dummy = {"d": "VSS", "g": "VSS", "s": "VSS"}
+
+    # 1:10 mirror, two rows
+    for items in unit_rows({"d": "ref", "g": "IIN", "s": "VSS"}, {"d": "x", "g": "IIN", "s": "VSS"}, dummy,
+                           MIRROR_W, MIRROR_L, MIRROR_NF):
+        block.add(Row("n", "VSS", items))
+
+    # cascodes, two rows
+    for items in unit_rows({"d": "IIN", "g": "vbc", "s": "ref"}, {"d": "OUT", "g": "vcg", "s": "x"}, dummy,
+                           CASCODE_W, CASCODE_L, CASCODE_NF):
+        block.add(Row("n", "VSS", items))
+
+    # amplifier load, cascode bias diode and the probe piece
+    block.add(Row("n", "VSS", [
+        Device(LOAD_W, LOAD_L, 1, {"d": "vcg", "g": "mirror", "s": "VSS"}),
+        Device(LOAD_W, LOAD_L, 1, {"d": "mirror", "g": "mirror", "s": "VSS"}),
+        Device(BIAS_N[0], BIAS_N[1], 1, {"d": "vbc", "g": "vbc", "s": "VSS"}),
+        MetalResistor(PROBE_W, PROBE_L, {"a": "x", "b": "xsense"}),
+    ], gap=1.0))
+
+    # pair, A B B A with a dummy at each end, in its own ring on VDDH
+    part = PAIR_W / PAIR_PARTS
+    side_a = {"d": "vcg", "g": "xsense", "s": "tail"}
+    side_b = {"d": "mirror", "g": "ref", "s": "tail"}
+    pair_dummy = {"d": "VDDH", "g": "VDDH", "s": "VDDH"}
+    pieces = []
+    for k in range(PAIR_PARTS):
+        pieces += [side_a, side_b] if k % 2 == 0 else [side_b, side_a]
+    pieces = pieces + pieces[::-1]
+    pair = [Device(part / 2, PAIR_L, 1, nets) for nets in pieces]
+    block.add(Row("p", "VDDH", [Device(part / 2, PAIR_L, 1, pair_dummy)] + pair
+                  + [Device(part / 2, PAIR_L, 1, pair_dummy)]))
+
+    # tail units in one row, with the cascode bias source at the end
+    tail = [Device(TAIL_W, TAIL_L, 1, {"d": "tail", "g": "VBP", "s": "VDDH"}) for _ in range(TAIL_UNITS)]
+    block.add(Row("p", "VDDH", tail + [Device(BIAS_P[0], BIAS_P[1], 1, {"d": "vbc", "g": "VBP", "s": "VDDH"})]))
+
+    block.build(trunk_nets=PORTS + PROBES, order=["VSS", "x", "OUT"] + PORTS + PROBES)
+
+    # VSS plate over the mirror rows, so that every source of the 1:10 pair
+    # meets VSS within a fraction of an ohm
+    tracks = [channel["tracks"]["VSS"] for channel in block.channels[:2]]
+    for channel in block.channels[:2]:
+        tx0, _ = block.extent(channel, "VSS")
+        ty0, ty1 = channel["tracks"]["VSS"]
+        cut_array(canvas, "via2", tx0, ty0, block.trunks["VSS"][-1][0] - 0.2, ty1, 0.2, 0.4, 0.1)
+    left = min(block.extent(channel, "VSS")[0] for channel in block.channels[:2])
+    canvas.rect("met3", left, tracks[0][0], block.trunks["VSS"][-1][1], tracks[1][1])
+
+    # compensation capacitor above the rows, top plate to vcg on met4
+    cap_x = min(row.ring[0] for row in block.rows) + 2.0
+    cap_y = block.top + 4.0
+    top, bottom = mim(canvas, cap_x, cap_y, CAP_W, CAP_L)
+    strap = cap_y + CAP_L / 2
+    vcg_x0, vcg_x1 = block.trunks["vcg"][-1]
+    vss_x0, vss_x1 = block.trunks["VSS"][-1]
+    canvas.rect("met4", top[2] - 1.0, strap - 1.0, vcg_x1, strap + 1.0)
+    canvas.rect("met3", vcg_x0, block.trunk_top("vcg"), vcg_x1, strap + 1.0)
+    cut_array(canvas, "via3", vcg_x0, strap - 1.0, vcg_x1, strap + 1.0, 0.2, 0.4, 0.1)
+    low = cap_y - 2.5
+    via_stack(canvas, bottom[2] - 1.2, low - 1.0, bottom[2], bottom[1] + 0.5, "met2", "met3")
+    canvas.rect("met2", bottom[2] - 1.2, low - 1.0, vss_x1, low + 0.2)
+    canvas.rect("met3", vss_x0, block.trunk_top("VSS"), vss_x1, low + 0.2)
+    cut_array(canvas, "via2", vss_x0, low - 1.0, vss_x1, low + 0.2, 0.2, 0.4, 0.1)
+
+    block.flatten()
+    for net in PORTS + PROBES:
+        block.label(net)
+    return canvas
