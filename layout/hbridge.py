@@ -9,7 +9,7 @@ PORTS = ["VDDH", "VSS", "ELA", "ELB", "SNK", "TOP_A", "TOP_B", "BOT_A", "BOT_B",
 GATES = ["GTOPA", "GTOPB", "GBOTA", "GBOTB", "GDUMP", "GDUMN"]
 
 # Load-current nets, for 1.17 mA: track and trunk widths in um
-TRACKS = {"ELA": 3.0, "ELB": 3.0, "SNK": 3.0, "VDDH": 3.0, "DUMMYTOP": 2.0, "DUMMYBOT": 2.0, "VSS": 1.0}
+TRACKS = {"ELA": 6.0, "ELB": 6.0, "SNK": 6.0, "VDDH": 6.0, "DUMMYTOP": 2.0, "DUMMYBOT": 2.0, "VSS": 1.0}
 TRUNKS = {"ELA": 4.0, "ELB": 4.0, "VDDH": 4.0, "DUMMYTOP": 2.0, "DUMMYBOT": 2.0, "VSS": 1.0}
 
 

@@ -24,7 +24,9 @@ PROBE_W, PROBE_L = 0.5, 0.5
 CAP_W, CAP_L = 16.0, 16.0
 
 # Load-current nets, for 1.17 mA: track and trunk widths in um
-TRACKS = {"VSS": 3.0, "x": 3.0, "OUT": 3.0}
+TRACKS = {"VSS": 3.0, "x": 2.0, "OUT": 3.0}
+CASCODE_TRACKS = {"VSS": 0.4}
+AUX_TRACKS = {"VSS": 0.4, "x": 0.4}
 TRUNKS = {"VSS": 4.0, "x": 4.0, "OUT": 4.0}
 
 
@@ -58,7 +60,7 @@ def draw(layout):
     # cascodes, two rows
     for items in unit_rows({"d": "IIN", "g": "vbc", "s": "ref"}, {"d": "OUT", "g": "vcg", "s": "x"}, dummy,
                            CASCODE_W, CASCODE_L, CASCODE_NF):
-        block.add(Row("n", "VSS", items))
+        block.add(Row("n", "VSS", items, widths=CASCODE_TRACKS))
 
     # amplifier load, cascode bias diode and the probe piece
     block.add(Row("n", "VSS", [
@@ -66,7 +68,7 @@ def draw(layout):
         Device(LOAD_W, LOAD_L, 1, {"d": "mirror", "g": "mirror", "s": "VSS"}),
         Device(BIAS_N[0], BIAS_N[1], 1, {"d": "vbc", "g": "vbc", "s": "VSS"}),
         MetalResistor(PROBE_W, PROBE_L, {"a": "x", "b": "xsense"}),
-    ], gap=1.0))
+    ], gap=1.0, widths=AUX_TRACKS))
 
     # pair, A B B A with a dummy at each end, in its own ring on VDDH
     part = PAIR_W / PAIR_PARTS
@@ -87,15 +89,22 @@ def draw(layout):
 
     block.build(trunk_nets=PORTS + PROBES, order=["VSS", "x", "OUT"] + PORTS + PROBES)
 
-    # VSS plate over the mirror rows, so that every source of the 1:10 pair
-    # meets VSS within a fraction of an ohm
+    # VSS of the 1:10 pair: met3 over both mirror tracks, joined at the left,
+    # the centre and the trunk. No plate covers the x tracks between them, to
+    # keep x light.
     tracks = [channel["tracks"]["VSS"] for channel in block.channels[:2]]
+    trunk_x0, trunk_x1 = block.trunks["VSS"][-1]
+    starts = []
     for channel in block.channels[:2]:
         tx0, _ = block.extent(channel, "VSS")
         ty0, ty1 = channel["tracks"]["VSS"]
-        cut_array(canvas, "via2", tx0, ty0, block.trunks["VSS"][-1][0] - 0.2, ty1, 0.2, 0.4, 0.1)
-    left = min(block.extent(channel, "VSS")[0] for channel in block.channels[:2])
-    canvas.rect("met3", left, tracks[0][0], block.trunks["VSS"][-1][1], tracks[1][1])
+        cut_array(canvas, "via2", tx0, ty0, trunk_x0 - 0.2, ty1, 0.2, 0.4, 0.1)
+        canvas.rect("met3", tx0, ty0, trunk_x1, ty1)
+        starts.append(tx0)
+    left = max(starts)
+    centre = (left + trunk_x0) / 2
+    for x in (left, centre - 1.5):
+        canvas.rect("met3", x, tracks[0][0], x + 3.0, tracks[1][1])
 
     # compensation capacitor above the rows, top plate to vcg on met4
     cap_x = min(row.ring[0] for row in block.rows) + 2.0

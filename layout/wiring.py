@@ -121,8 +121,9 @@ class Spacer:
 
 
 class Row:
-    def __init__(self, kind, supply, items, gap=DEVICE_GAP, extra_nets=()):
+    def __init__(self, kind, supply, items, gap=DEVICE_GAP, extra_nets=(), widths=None):
         self.kind = kind
+        self.widths = widths or {}
         self.supply = supply
         self.items = items
         self.gap = gap
@@ -159,7 +160,9 @@ class Block:
         self.rows.append(row)
         return row
 
-    def width_of(self, net):
+    def width_of(self, net, row=None):
+        if row is not None and net in row.widths:
+            return row.widths[net]
         return self.widths.get(net, TRACK_WIDTH)
 
     def draw_row(self, index, row, shift):
@@ -308,7 +311,7 @@ class Block:
                 lanes.append({"nets": [net], "end": high})
         y = channel["bottom"]
         for lane in lanes:
-            width = max(self.width_of(net) for net in lane["nets"])
+            width = max(self.width_of(net, channel["row"]) for net in lane["nets"])
             for net in lane["nets"]:
                 channel["tracks"][net] = (snap(y), snap(y + width))
             y += width + TRACK_SPACE
