@@ -7,9 +7,9 @@ CONFIG  := signoff/torvel.toml
 RTL     := rtl/stim_seq.sv rtl/stim_seq_cosim.sv
 BUILD   := build
 
-.PHONY: all rtl pulse test signoff clean
+.PHONY: all rtl layout views pulse test signoff clean
 
-all: rtl
+all: rtl layout
 
 # ----------------------------------------------------------------------------
 # Sequencer for d_cosim
@@ -20,6 +20,17 @@ rtl: $(BUILD)/rtl/stim_seq_cosim.vvp
 $(BUILD)/rtl/stim_seq_cosim.vvp: $(RTL)
 	mkdir -p $(@D)
 	iverilog -g2012 -Wall -s stim_seq_cosim -o $@ $(RTL)
+
+# ----------------------------------------------------------------------------
+# Drawn core: GDS of hbridge, lvlshift and rgc_sink, and their views in doc/
+# ----------------------------------------------------------------------------
+
+# PYTHON_EXE is the Python that has the klayout module
+layout:
+	$(PYTHON_EXE) layout/core.py
+
+views: layout
+	$(PYTHON_EXE) layout/views.py
 
 # ----------------------------------------------------------------------------
 # Main job: one full-scale pulse at typical, with its plot
@@ -36,7 +47,7 @@ pulse: rtl
 test: rtl
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
+signoff: rtl layout
 	signoff run $(CONFIG)
 
 clean:

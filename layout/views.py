@@ -23,7 +23,7 @@ SHOWN = [
 ]
 
 
-def render(gds, png, width=1000):
+def render(gds, png, width=800):
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
