@@ -103,7 +103,7 @@ def draw(layout):
     # A nets on the left, B nets on the right, shared ones on both sides
     left = list(A_TO_B)
     order = [net for pair in A_TO_B.items() for net in pair]
-    block.build(order=order + ["VDDH", "VSS"], left=left, both=["VDDH", "VSS"])
+    block.build(order=order + ["VDDH", "VSS"], left=left, both=["VDDH", "VSS"], lead=["ELA", "ELB"])
     block.flatten()
     for net in PORTS + GATES:
         block.label(net, where="centre" if net == "SNK" else "trunk")

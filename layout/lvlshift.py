@@ -30,8 +30,9 @@ def draw(layout):
         Device(2.0, 0.5, 2, {"d": "OUT_B", "g": "OUTY2", "s": "VSS"}),
     ]))
 
-    # latch, reset inverter and the p side of the buffers
-    block.add(Row("p", "VDDH", [
+    # latch, reset inverter and the p side of the buffers, upside down so
+    # that both rows share one channel
+    block.add(Row("p", "VDDH", down=True, items=[
         Device(0.42, 0.5, 1, {"d": "OUTX1", "g": "X", "s": "VDDH"}),
         Device(2.0, 0.5, 1, {"d": "OUTX2", "g": "OUTX1", "s": "VDDH"}),
         Device(4.0, 0.5, 2, {"d": "OUT", "g": "OUTX2", "s": "VDDH"}),
@@ -43,7 +44,7 @@ def draw(layout):
         Device(4.0, 0.5, 2, {"d": "OUT_B", "g": "OUTY2", "s": "VDDH"}),
     ]))
 
-    block.build(trunk_nets=PORTS + PROBES, order=PORTS + PROBES)
+    block.build()
     block.flatten()
     for net in PORTS + PROBES:
         block.label(net)

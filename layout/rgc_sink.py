@@ -12,8 +12,8 @@ PROBES = ["x", "xsense", "vcg", "tail", "ref", "mirror", "vbc"]
 # Sizes, as in the schematic (um)
 # ----------------------------------------------------------------------------
 
-MIRROR_W, MIRROR_L, MIRROR_NF = 40.0, 2.0, 4      # a unit of M1 and M2
-CASCODE_W, CASCODE_L, CASCODE_NF = 50.0, 1.0, 4   # a unit of M3 and M4
+MIRROR_W, MIRROR_L, MIRROR_NF = 40.0, 2.0, 2      # a unit of M1 and M2
+CASCODE_W, CASCODE_L, CASCODE_NF = 50.0, 1.0, 2   # a unit of M3 and M4
 INPUT_UNITS, OUTPUT_UNITS = 2, 20
 TAIL_W, TAIL_L, TAIL_UNITS = 2.0, 8.0, 12
 PAIR_W, PAIR_L, PAIR_PARTS = 60.0, 4.0, 2         # each side in PAIR_PARTS pieces

@@ -24,6 +24,7 @@ DEVICE_GAP    = 0.50
 class Pin:
     def __init__(self, x, y, net, width=M1_WIDTH):
         self.x, self.y, self.net, self.width = x, y, net, width
+        self.down = False
 
 
 class Device:
@@ -121,8 +122,9 @@ class Spacer:
 
 
 class Row:
-    def __init__(self, kind, supply, items, gap=DEVICE_GAP, extra_nets=(), widths=None):
+    def __init__(self, kind, supply, items, gap=DEVICE_GAP, extra_nets=(), widths=None, down=False):
         self.kind = kind
+        self.down = down
         self.widths = widths or {}
         self.supply = supply
         self.items = items
@@ -203,20 +205,27 @@ class Block:
         canvas.rect("hvi", outer[0] - margin, outer[1] - margin, outer[2] + margin, outer[3] + margin)
         row.ring = outer
 
-    def build(self, trunk_nets=(), order=None, gaps=None, left=(), both=()):
+    def build(self, trunk_nets=(), order=None, gaps=None, left=(), both=(), lead=()):
         """Draw the rows, assign trunks, pack the channels and wire it all.
 
         Rows are centred on one axis. Trunks sit on the right of the rows,
         those named in left on the left, and those in both on each side.
+        Nets in lead take the lowest tracks of each channel, in that order,
+        so that mirrored nets can share a track height.
         """
+        self.lead = list(lead)
         longest = max(row.length() for row in self.rows)
         for index, row in enumerate(self.rows):
             self.draw_row(index, row, (longest - row.length()) / 2)
+            for pin in row.pins:
+                pin.down = row.down
 
         use = {}
         for index, row in enumerate(self.rows):
+            group = index - 1 if row.down else index
             for net in set(pin.net for pin in row.pins) | set(row.extra_nets):
-                use.setdefault(net, []).append(index)
+                if group not in use.setdefault(net, []):
+                    use[net].append(group)
         nets = [net for net in use if len(use[net]) > 1 or net in trunk_nets or net in left or net in both]
         if order:
             nets.sort(key=lambda net: order.index(net) if net in order else len(order))
@@ -238,42 +247,72 @@ class Block:
         self.right_edge = x_right - TRUNK_SPACE
         self.left_edge = x_left + TRUNK_SPACE
 
-        # stack rows and channels
+        # stack rows and channels; a row drawn upside down (down) sends its
+        # pins into the channel below it and has no channel of its own
         y = 0.0
+        dbu = self.canvas.dbu
         for index, row in enumerate(self.rows):
             margin = WELL_ENC if row.kind == "p" else 0.0
-            offset = y - (row.ring[1] - margin)
+            if row.down:
+                offset = y + margin + row.ring[3]
+                trans = db.Trans(db.Trans.M0, 0, round(offset / dbu))
+                for pin in row.pins:
+                    pin.y = offset - pin.y
+                top = offset - row.ring[1] + margin
+            else:
+                offset = y - (row.ring[1] - margin)
+                trans = db.Trans(0, round(offset / dbu))
+                for pin in row.pins:
+                    pin.y += offset
+                top = row.ring[3] + offset + margin
             self.offsets.append(offset)
-            self.canvas.cell.insert(db.CellInstArray(row.canvas.cell.cell_index(),
-                                                     db.Trans(0, round(offset / self.canvas.dbu))))
-            for pin in row.pins:
-                pin.y += offset
-            bottom = row.ring[3] + offset + margin + CHANNEL_MARGIN
-            channel = {"row": row, "bottom": bottom, "spans": {}, "tracks": {}}
-            for pin in row.pins:
-                low, high = channel["spans"].get(pin.net, (pin.x, pin.x))
-                channel["spans"][pin.net] = (min(low, pin.x - pin.width / 2), max(high, pin.x + pin.width / 2))
-            for net in row.extra_nets:
-                channel["spans"].setdefault(net, (row.ring[0], row.ring[0] + 1.0))
-            self.pack(channel)
+            self.canvas.cell.insert(db.CellInstArray(row.canvas.cell.cell_index(), trans))
+
+            channel = {"row": row, "bottom": top + CHANNEL_MARGIN, "spans": {}, "tracks": {}, "pins": []}
+            if not row.down:
+                following = self.rows[index + 1] if index + 1 < len(self.rows) else None
+                pins = list(row.pins) + (list(following.pins) if following is not None and following.down else [])
+                channel["pins"] = pins
+                for pin in pins:
+                    low, high = channel["spans"].get(pin.net, (pin.x, pin.x))
+                    channel["spans"][pin.net] = (min(low, pin.x - pin.width / 2), max(high, pin.x + pin.width / 2))
+                for net in row.extra_nets:
+                    channel["spans"].setdefault(net, (row.ring[0], row.ring[0] + 1.0))
+                self.pack(channel)
+                y = channel["top"] + CHANNEL_MARGIN + (gaps or {}).get(index, 0.0)
+                if following is not None and following.down:
+                    y += 0.8
+            else:
+                channel["top"] = top
+                y = top + CHANNEL_MARGIN + 0.8 + (gaps or {}).get(index, 0.0)
             self.channels.append(channel)
-            y = channel["top"] + CHANNEL_MARGIN + (gaps or {}).get(index, 0.0)
         self.top = y
 
         canvas = self.canvas
         for channel in self.channels:
-            row = channel["row"]
-            for pin in row.pins:
+            for pin in channel["pins"]:
                 ty0, ty1 = channel["tracks"][pin.net]
                 via_y = (ty0 + ty1) / 2
                 if pin.width >= 0.6:
-                    canvas.rect("met1", pin.x - pin.width / 2, pin.y, pin.x + pin.width / 2, ty1)
+                    low, high = (ty0, pin.y) if pin.down else (pin.y, ty1)
+                    canvas.rect("met1", pin.x - pin.width / 2, low, pin.x + pin.width / 2, high)
                     cut_array(canvas, "via1", pin.x - pin.width / 2, ty0, pin.x + pin.width / 2, ty1,
                               VIA1, 0.32, 0.085)
                     continue
                 canvas.rect("met1", pin.x - pin.width / 2, pin.y, pin.x + pin.width / 2, via_y)
                 canvas.rect("met1", pin.x - 0.16, via_y - 0.16, pin.x + 0.16, via_y + 0.16)
                 canvas.rect("via1", pin.x - VIA1 / 2, via_y - VIA1 / 2, pin.x + VIA1 / 2, via_y + VIA1 / 2)
+            # risers of one net from both sides can land side by side
+            by_net = {}
+            for pin in channel["pins"]:
+                by_net.setdefault(pin.net, []).append(pin)
+            for net, pins in by_net.items():
+                ty0, ty1 = channel["tracks"][net]
+                via_y = (ty0 + ty1) / 2
+                pins.sort(key=lambda pin: pin.x)
+                for a, b in zip(pins, pins[1:]):
+                    if b.x - a.x < 0.8:
+                        canvas.rect("met1", a.x - 0.16, via_y - 0.16, b.x + 0.16, via_y + 0.16)
             for net in channel["spans"]:
                 x0, x1 = self.extent(channel, net)
                 ty0, ty1 = channel["tracks"][net]
@@ -297,18 +336,47 @@ class Block:
         return x0, x1
 
     def pack(self, channel):
-        """Left-edge packing of nets into tracks, bottom up."""
+        """Left-edge packing of nets into tracks, bottom up.
+
+        Where a pin from below and a pin from above of two nets sit at nearly
+        the same x, the lower pin's net must take the lower track, or the two
+        risers would cross.
+        """
         spans = {net: self.extent(channel, net) for net in channel["spans"]}
+        below = {net: set() for net in spans}
+        ups = [pin for pin in channel["pins"] if not pin.down]
+        downs = [pin for pin in channel["pins"] if pin.down]
+        for up in ups:
+            for down in downs:
+                if up.net != down.net and abs(up.x - down.x) < (up.width + down.width) / 2 + 0.5:
+                    below[down.net].add(up.net)
+
+        lead = getattr(self, "lead", [])
+        rank = lambda n: (lead.index(n) if n in lead else len(lead), spans[n][0], n)
+        order = []
+        waiting = set(spans)
+        while waiting:
+            ready = [net for net in waiting if not (below[net] & waiting)]
+            if not ready:
+                raise ValueError(f"risers cross in a channel, among {sorted(waiting)}")
+            net = min(ready, key=rank)
+            order.append(net)
+            waiting.remove(net)
+
         lanes = []
-        for net in sorted(spans, key=lambda n: (spans[n][0], n)):
+        where = {}
+        for net in order:
             low, high = spans[net]
-            for lane in lanes:
-                if lane["end"] + 1.0 < low:
-                    lane["nets"].append(net)
-                    lane["end"] = high
+            first = max((where[other] + 1 for other in below[net]), default=0)
+            for index in range(first, len(lanes)):
+                if all(high + 1.0 < a or b + 1.0 < low for a, b in lanes[index]["spans"]):
                     break
             else:
-                lanes.append({"nets": [net], "end": high})
+                lanes.append({"nets": [], "spans": []})
+                index = len(lanes) - 1
+            lanes[index]["nets"].append(net)
+            lanes[index]["spans"].append((low, high))
+            where[net] = index
         y = channel["bottom"]
         for lane in lanes:
             width = max(self.width_of(net, channel["row"]) for net in lane["nets"])
