@@ -71,7 +71,13 @@ PAD_GAP    = 0.27      # diffusion to the gate pad's poly
 
 
 def snap(value):
-    return round(value / GRID) * GRID
+    """Nearest point of the 5 nm grid, in um, computed in whole nanometres."""
+    return nm(value) / 1000
+
+
+def nm(value):
+    whole = int(round(value * 1000))
+    return 5 * int(math.floor(whole / 5 + 0.5))
 
 
 class Canvas:
@@ -87,10 +93,9 @@ class Canvas:
         return self.layout.layer(number, datatype)
 
     def box(self, x0, y0, x1, y1):
-        scale = 1 / self.dbu
-        xa, xb = sorted((snap(x0), snap(x1)))
-        ya, yb = sorted((snap(y0), snap(y1)))
-        return db.Box(round(xa * scale), round(ya * scale), round(xb * scale), round(yb * scale))
+        xa, xb = sorted((nm(x0), nm(x1)))
+        ya, yb = sorted((nm(y0), nm(y1)))
+        return db.Box(xa, ya, xb, yb)
 
     def rect(self, layer, x0, y0, x1, y1):
         self.cell.shapes(self.index(layer)).insert(self.box(x0, y0, x1, y1))
@@ -113,12 +118,17 @@ class Canvas:
 
 
 def cut_positions(start, stop, size, pitch, enclosure):
-    """Centres of as many cuts as fit between start and stop, centred."""
-    room = stop - start - 2 * enclosure
-    count = max(1, int(math.floor((room - size) / pitch + 1e-9)) + 1)
-    span = (count - 1) * pitch
-    middle = (start + stop) / 2
-    return [snap(middle - span / 2 + k * pitch) for k in range(count)]
+    """Centres of as many cuts as fit between start and stop, centred.
+
+    Worked in whole nanometres, so that every cut of an array lands on the
+    same grid phase.
+    """
+    room = nm(stop) - nm(start) - 2 * nm(enclosure)
+    count = max(1, (room - nm(size)) // nm(pitch) + 1)
+    middle = 5 * ((nm(start) + nm(stop)) // 10)
+    first = middle - (count - 1) * nm(pitch) // 2
+    first = 5 * (first // 5)
+    return [(first + k * nm(pitch)) / 1000 for k in range(count)]
 
 
 # ----------------------------------------------------------------------------

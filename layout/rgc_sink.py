@@ -49,7 +49,7 @@ def unit_rows(input_nets, output_nets, dummy_nets, w, l, nf):
 
 def draw(layout):
     canvas = Canvas(layout, "rgc_sink")
-    block = Block(canvas, widths=TRACKS, trunk_widths=TRUNKS)
+    block = Block(canvas, widths=TRACKS, trunk_widths=TRUNKS, align="left")
     dummy = {"d": "VSS", "g": "VSS", "s": "VSS"}
 
     # 1:10 mirror, two rows
@@ -87,23 +87,26 @@ def draw(layout):
     tail = [Device(TAIL_W, TAIL_L, 1, {"d": "tail", "g": "VBP", "s": "VDDH"}) for _ in range(TAIL_UNITS)]
     block.add(Row("p", "VDDH", tail + [Device(BIAS_P[0], BIAS_P[1], 1, {"d": "vbc", "g": "VBP", "s": "VDDH"})]))
 
-    block.build(trunk_nets=PORTS + PROBES, order=["VSS", "x", "OUT"] + PORTS + PROBES)
+    # The load-current trunks sit on the left, next to the mirror and
+    # cascode rows, which are shorter than the tail row.
+    block.build(trunk_nets=PORTS + PROBES, order=["VSS", "x", "OUT"] + PORTS + PROBES,
+                left=["VSS", "x", "OUT"])
 
-    # VSS of the 1:10 pair: met3 over both mirror tracks, joined at the left,
-    # the centre and the trunk. No plate covers the x tracks between them, to
-    # keep x light.
+    # VSS of the 1:10 pair: met3 over both mirror tracks, joined at the
+    # trunk, the centre and the far end. No plate covers the x tracks between
+    # them, to keep x light.
     tracks = [channel["tracks"]["VSS"] for channel in block.channels[:2]]
-    trunk_x0, trunk_x1 = block.trunks["VSS"][-1]
-    starts = []
+    trunk_x0, trunk_x1 = block.trunks["VSS"][0]
+    ends = []
     for channel in block.channels[:2]:
-        tx0, _ = block.extent(channel, "VSS")
+        tx0, tx1 = block.extent(channel, "VSS")
         ty0, ty1 = channel["tracks"]["VSS"]
-        cut_array(canvas, "via2", tx0, ty0, trunk_x0 - 0.2, ty1, 0.2, 0.4, 0.1)
-        canvas.rect("met3", tx0, ty0, trunk_x1, ty1)
-        starts.append(tx0)
-    left = max(starts)
-    centre = (left + trunk_x0) / 2
-    for x in (left, centre - 1.5):
+        cut_array(canvas, "via2", trunk_x1 + 0.2, ty0, tx1, ty1, 0.2, 0.4, 0.1)
+        canvas.rect("met3", tx0, ty0, tx1, ty1)
+        ends.append(tx1)
+    far = min(ends)
+    centre = (trunk_x1 + far) / 2
+    for x in (centre - 1.5, far - 3.0):
         canvas.rect("met3", x, tracks[0][0], x + 3.0, tracks[1][1])
 
     # compensation capacitor above the rows, top plate to vcg on met4
@@ -112,13 +115,13 @@ def draw(layout):
     top, bottom = mim(canvas, cap_x, cap_y, CAP_W, CAP_L)
     strap = cap_y + CAP_L / 2
     vcg_x0, vcg_x1 = block.trunks["vcg"][-1]
-    vss_x0, vss_x1 = block.trunks["VSS"][-1]
+    vss_x0, vss_x1 = block.trunks["VSS"][0]
     canvas.rect("met4", top[2] - 1.0, strap - 1.0, vcg_x1, strap + 1.0)
     canvas.rect("met3", vcg_x0, block.trunk_top("vcg"), vcg_x1, strap + 1.0)
     cut_array(canvas, "via3", vcg_x0, strap - 1.0, vcg_x1, strap + 1.0, 0.2, 0.4, 0.1)
     low = cap_y - 2.5
     via_stack(canvas, bottom[2] - 1.2, low - 1.0, bottom[2], bottom[1] + 0.5, "met2", "met3")
-    canvas.rect("met2", bottom[2] - 1.2, low - 1.0, vss_x1, low + 0.2)
+    canvas.rect("met2", min(vss_x0, bottom[2] - 1.2), low - 1.0, max(vss_x1, bottom[2]), low + 0.2)
     canvas.rect("met3", vss_x0, block.trunk_top("VSS"), vss_x1, low + 0.2)
     cut_array(canvas, "via2", vss_x0, low - 1.0, vss_x1, low + 0.2, 0.2, 0.4, 0.1)
 

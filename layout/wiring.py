@@ -149,8 +149,9 @@ class Block:
     the end.
     """
 
-    def __init__(self, canvas, widths=None, trunk_widths=None):
+    def __init__(self, canvas, widths=None, trunk_widths=None, align="centre"):
         self.canvas = canvas
+        self.align = align
         self.widths = widths or {}
         self.trunk_widths = trunk_widths or {}
         self.rows = []
@@ -208,7 +209,7 @@ class Block:
     def build(self, trunk_nets=(), order=None, gaps=None, left=(), both=(), lead=()):
         """Draw the rows, assign trunks, pack the channels and wire it all.
 
-        Rows are centred on one axis. Trunks sit on the right of the rows,
+        Rows are centred on one axis, or aligned on the left. Trunks sit on the right of the rows,
         those named in left on the left, and those in both on each side.
         Nets in lead take the lowest tracks of each channel, in that order,
         so that mirrored nets can share a track height.
@@ -216,7 +217,8 @@ class Block:
         self.lead = list(lead)
         longest = max(row.length() for row in self.rows)
         for index, row in enumerate(self.rows):
-            self.draw_row(index, row, (longest - row.length()) / 2)
+            shift = (longest - row.length()) / 2 if self.align == "centre" else 0.0
+            self.draw_row(index, row, shift)
             for pin in row.pins:
                 pin.down = row.down
 
