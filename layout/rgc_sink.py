@@ -25,9 +25,10 @@ CAP_W, CAP_L = 16.0, 16.0
 
 # Load-current nets, for 1.17 mA: track and trunk widths in um
 TRACKS = {"VSS": 3.0, "x": 2.0, "OUT": 3.0}
-CASCODE_TRACKS = {"VSS": 0.4}
+MIRROR_TRACKS = {"x": 3.0, "ref": 3.0}
+CASCODE_TRACKS = {"VSS": 0.4, "ref": 3.0}
 AUX_TRACKS = {"VSS": 0.4, "x": 0.4}
-TRUNKS = {"VSS": 4.0, "x": 4.0, "OUT": 4.0}
+TRUNKS = {"VSS": 4.0, "x": 6.0, "OUT": 4.0, "ref": 3.0}
 
 
 def unit_rows(input_nets, output_nets, dummy_nets, w, l, nf):
@@ -55,7 +56,7 @@ def draw(layout):
     # 1:10 mirror, two rows
     for items in unit_rows({"d": "ref", "g": "IIN", "s": "VSS"}, {"d": "x", "g": "IIN", "s": "VSS"}, dummy,
                            MIRROR_W, MIRROR_L, MIRROR_NF):
-        block.add(Row("n", "VSS", items))
+        block.add(Row("n", "VSS", items, widths=MIRROR_TRACKS))
 
     # cascodes, two rows
     for items in unit_rows({"d": "IIN", "g": "vbc", "s": "ref"}, {"d": "OUT", "g": "vcg", "s": "x"}, dummy,
@@ -87,10 +88,10 @@ def draw(layout):
     tail = [Device(TAIL_W, TAIL_L, 1, {"d": "tail", "g": "VBP", "s": "VDDH"}) for _ in range(TAIL_UNITS)]
     block.add(Row("p", "VDDH", tail + [Device(BIAS_P[0], BIAS_P[1], 1, {"d": "vbc", "g": "VBP", "s": "VDDH"})]))
 
-    # The load-current trunks sit on the left, next to the mirror and
-    # cascode rows, which are shorter than the tail row.
-    block.build(trunk_nets=PORTS + PROBES, order=["VSS", "x", "OUT"] + PORTS + PROBES,
-                left=["VSS", "x", "OUT"])
+    # The trunks of the load current and of ref sit on the left, next to the
+    # mirror and cascode rows, which are shorter than the tail row.
+    block.build(trunk_nets=PORTS + PROBES, order=["VSS", "x", "ref", "OUT"] + PORTS + PROBES,
+                left=["VSS", "x", "ref", "OUT"])
 
     # VSS of the 1:10 pair: met3 over both mirror tracks, joined at the
     # trunk, the centre and the far end. No plate covers the x tracks between
