@@ -2,10 +2,11 @@
 # Makefile  build, benches and tests of the Torvel stage
 # ----------------------------------------------------------------------------
 
-PYTHON  ?= python3
-CONFIG  := signoff/torvel.toml
-RTL     := rtl/stim_seq.sv rtl/stim_seq_cosim.sv
-BUILD   := build
+PYTHON     ?= python3
+PYTHON_EXE ?= python3
+CONFIG     := signoff/torvel.toml
+RTL        := rtl/stim_seq.sv rtl/stim_seq_cosim.sv
+BUILD      := build
 
 .PHONY: all rtl layout views pulse test signoff clean
 
@@ -25,7 +26,7 @@ $(BUILD)/rtl/stim_seq_cosim.vvp: $(RTL)
 # Drawn core: GDS of hbridge, lvlshift and rgc_sink, and their views in doc/
 # ----------------------------------------------------------------------------
 
-# PYTHON_EXE is the Python that has the klayout module
+# PYTHON_EXE must be a Python with the klayout module
 layout:
 	$(PYTHON_EXE) layout/core.py
 

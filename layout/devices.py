@@ -241,11 +241,6 @@ def mos(canvas, kind, x, y, w, l, nf, pad="right", first="s"):
     return Mos(kind, stripes, (px, py), extent, (x, y, x + length, y + w))
 
 
-def mos_size(w, l, nf):
-    """Diffusion length and the room taken beside it by the gate pad."""
-    return nf * l + (nf + 1) * SD_WIDTH, PAD_GAP + 0.37
-
-
 # ----------------------------------------------------------------------------
 # Tap ring and well
 # ----------------------------------------------------------------------------

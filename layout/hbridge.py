@@ -3,7 +3,7 @@
 # ----------------------------------------------------------------------------
 
 from devices import Canvas
-from wiring import Block, Device, Resistor, Row, Spacer
+from wiring import Block, Device, Resistor, Row
 
 PORTS = ["VDDH", "VSS", "ELA", "ELB", "SNK", "TOP_A", "TOP_B", "BOT_A", "BOT_B", "DUMMY"]
 GATES = ["GTOPA", "GTOPB", "GBOTA", "GBOTB", "GDUMP", "GDUMN"]

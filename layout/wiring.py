@@ -8,17 +8,18 @@ from devices import (Canvas, HVI_ENC, HVNTM_ENC, IMPLANT, M1_WIDTH, TAP_SPACE, T
                      VIA1, WELL_ENC, cut_array, mos, res_high_po, res_m1, snap, tap_ring)
 
 # A block is a stack of device rows. Each row sits in its own tap ring, and
-# every terminal of the row rises on met1 into the channel above it, where
-# each net has a horizontal met2 track. A net that more than one channel uses,
-# or that is labelled, also gets a vertical met3 trunk on the right of the
-# rows, with via2 down to each of its tracks.
+# every terminal of the row rises on met1 into the channel above it (below
+# it, for a row drawn upside down), where each net has a horizontal met2
+# track. A net that more than one channel uses, or that is labelled, also
+# gets a vertical met3 trunk beside the rows, with via2 down to each of its
+# tracks.
 
-TRACK_WIDTH   = 0.40
-TRACK_SPACE   = 0.30
-TRUNK_WIDTH   = 0.60
-TRUNK_SPACE   = 0.40
+TRACK_WIDTH    = 0.40
+TRACK_SPACE    = 0.30
+TRUNK_WIDTH    = 0.60
+TRUNK_SPACE    = 0.40
 CHANNEL_MARGIN = 0.60
-DEVICE_GAP    = 0.50
+DEVICE_GAP     = 0.50
 
 
 class Pin:
@@ -30,12 +31,11 @@ class Pin:
 class Device:
     """A transistor waiting for its place in a row."""
 
-    def __init__(self, w, l, nf, nets, pad="right", first="s", name=""):
+    def __init__(self, w, l, nf, nets, pad="right", first="s"):
         self.w, self.l, self.nf = w, l, nf
         self.nets = nets
         self.pad = pad
         self.first = first
-        self.name = name
         self.drawn = None
 
     def width(self):
@@ -109,33 +109,20 @@ class MetalResistor:
                 Pin((high[0] + high[2]) / 2, high[1], self.nets["b"], 0.26)]
 
 
-class Spacer:
-    def __init__(self, width):
-        self.size = width
-        self.drawn = None
-
-    def width(self):
-        return self.size
-
-    def draw(self, canvas, kind, x, y):
-        return []
-
-
 class Row:
-    def __init__(self, kind, supply, items, gap=DEVICE_GAP, extra_nets=(), widths=None, down=False):
+    def __init__(self, kind, supply, items, gap=DEVICE_GAP, widths=None, down=False):
         self.kind = kind
         self.down = down
         self.widths = widths or {}
         self.supply = supply
         self.items = items
         self.gap = gap
-        self.extra_nets = list(extra_nets)
         self.pins = []
         self.ring = None
 
     def height(self):
         return max((item.w + 0.13 + 0.70) if isinstance(item, Device) else item.height()
-                   for item in self.items if not isinstance(item, Spacer))
+                   for item in self.items)
 
     def length(self):
         return sum(item.width() for item in self.items) + self.gap * (len(self.items) - 1)
@@ -206,7 +193,7 @@ class Block:
         canvas.rect("hvi", outer[0] - margin, outer[1] - margin, outer[2] + margin, outer[3] + margin)
         row.ring = outer
 
-    def build(self, trunk_nets=(), order=None, gaps=None, left=(), both=(), lead=()):
+    def build(self, trunk_nets=(), order=None, left=(), both=(), lead=()):
         """Draw the rows, assign trunks, pack the channels and wire it all.
 
         Rows are centred on one axis, or aligned on the left. Trunks sit on the right of the rows,
@@ -225,7 +212,7 @@ class Block:
         use = {}
         for index, row in enumerate(self.rows):
             group = index - 1 if row.down else index
-            for net in set(pin.net for pin in row.pins) | set(row.extra_nets):
+            for net in set(pin.net for pin in row.pins):
                 if group not in use.setdefault(net, []):
                     use[net].append(group)
         nets = [net for net in use if len(use[net]) > 1 or net in trunk_nets or net in left or net in both]
@@ -246,8 +233,6 @@ class Block:
                 spots.append((x_right, x_right + width))
                 x_right += width + TRUNK_SPACE
             self.trunks[net] = spots
-        self.right_edge = x_right - TRUNK_SPACE
-        self.left_edge = x_left + TRUNK_SPACE
 
         # stack rows and channels; a row drawn upside down (down) sends its
         # pins into the channel below it and has no channel of its own
@@ -278,15 +263,13 @@ class Block:
                 for pin in pins:
                     low, high = channel["spans"].get(pin.net, (pin.x, pin.x))
                     channel["spans"][pin.net] = (min(low, pin.x - pin.width / 2), max(high, pin.x + pin.width / 2))
-                for net in row.extra_nets:
-                    channel["spans"].setdefault(net, (row.ring[0], row.ring[0] + 1.0))
                 self.pack(channel)
-                y = channel["top"] + CHANNEL_MARGIN + (gaps or {}).get(index, 0.0)
+                y = channel["top"] + CHANNEL_MARGIN
                 if following is not None and following.down:
                     y += 0.8
             else:
                 channel["top"] = top
-                y = top + CHANNEL_MARGIN + 0.8 + (gaps or {}).get(index, 0.0)
+                y = top + CHANNEL_MARGIN + 0.8
             self.channels.append(channel)
         self.top = y
 
