@@ -277,10 +277,11 @@ add the same degeneration to every unit and cancel in the ratio.
 
 The amplifier holds xsense at ref, so what matters is how far the output
 drains lie below the point where rprobe taps x, compared with how far the
-input drains lie below the pair's tap on ref. Each output drain is at most
-0.31 mV (3 um lead of 12.8 um) plus 0.53 mV (mean over the 65 um span, half
-the current) below its trunk, and the 6 um met3 trunk adds 0.18 mV to
-0.70 mV up to the tap, 1.47 mV on average. The input drains reach their 3 um
+input drains lie below the pair's tap on ref. Each mirror row's x track
+(3 um of met2) carries half the current. On average an output drain lies
+0.84 mV below the trunk (0.31 mV along a lead of 12.8 um and 0.53 mV over the
+65 um span of the units), and the 6 um met3 trunk adds 0.55 mV or 0.70 mV up
+to the tap, depending on the row, 1.47 mV in all. The input drains reach their 3 um
 ref trunk over 52 um of 3 um track at 58.5 uA, 0.25 mV in all. The output
 units therefore see 1.22 mV less drain voltage than the inputs. A unit gains
 0.030% of current per mV of drain voltage at 0.3 V (tt), so the output
