@@ -2,8 +2,10 @@
 # hbridge.py  placement of the H-bridge, dummy leg and drivers
 # ----------------------------------------------------------------------------
 
+import klayout.db as db
+
 from devices import Canvas
-from wiring import Block, Device, Resistor, Row
+from wiring import DEVICE_GAP, Block, Device, Resistor, Row
 
 PORTS = ["VDDH", "VSS", "ELA", "ELB", "SNK", "TOP_A", "TOP_B", "BOT_A", "BOT_B", "DUMMY"]
 GATES = ["GTOPA", "GTOPB", "GBOTA", "GBOTB", "GDUMP", "GDUMN"]
@@ -53,7 +55,7 @@ A_TO_B = {
 }
 
 
-def draw(layout):
+def place(layout, driver_gap):
     canvas = Canvas(layout, "hbridge")
     block = Block(canvas, widths=TRACKS, trunk_widths=TRUNKS)
 
@@ -72,7 +74,7 @@ def draw(layout):
     top_a = [Device(10, 0.5, 26, {"d": "ELA", "g": "GTOPA", "s": "VDDH"}, pad="left")]
     block.add(Row("p", "VDDH", top_a
                   + [Device(10, 0.5, 4, {"d": "DUMMYTOP", "g": "GDUMP", "s": "VDDH"})]
-                  + mirrored(top_a, A_TO_B), gap=1.5))
+                  + mirrored(top_a, A_TO_B), gap=1.5, down=True))
 
     # drivers and hold cells, n side
     drivers_n = (hold_n("TA", "TOP_A") + hold_n("BA", "BOT_A") + [
@@ -98,13 +100,30 @@ def draw(layout):
         Device(4.0, 0.5, 1, {"d": "PREDUMN", "g": "OND", "s": "VDDH"}),
         Device(5.0, 0.5, 4, {"d": "GDUMN", "g": "PREDUMN", "s": "VDDH"}),
     ]
-    block.add(Row("p", "VDDH", drivers_p + dummy_p + mirrored(drivers_p, A_TO_B)))
+    block.add(Row("p", "VDDH", drivers_p + dummy_p + mirrored(drivers_p, A_TO_B), gap=driver_gap, down=True))
 
-    # A nets on the left, B nets on the right, shared ones on both sides
-    left = list(A_TO_B)
+    # Each switch row faces its partner across one channel. Trunks of A nets
+    # sit on the left, of B nets on the right, and of shared ones on both
+    # sides; ELA and ELB stay in the switch channel and are labelled at its
+    # two ends.
+    left = [net for net in A_TO_B if net != "ELA"]
     order = [net for pair in A_TO_B.items() for net in pair]
-    block.build(order=order + ["VDDH", "VSS"], left=left, both=["VDDH", "VSS"], lead=["ELA", "ELB"])
+    block.build(order=order + ["VDDH", "VSS"], left=left, both=["VDDH", "VSS"], lead=["ELA", "ELB"],
+                pairs=A_TO_B)
     block.flatten()
+    places = {"SNK": "centre", "ELA": "start", "ELB": "end"}
     for net in PORTS + GATES:
-        block.label(net, where="centre" if net == "SNK" else "trunk")
+        block.label(net, where=places.get(net, "trunk"))
     return canvas
+
+
+def draw(layout):
+    """The bridge, with the first spacing of the p drivers whose risers do not cross."""
+    for step in range(20):
+        gap = DEVICE_GAP + 0.1 * step
+        try:
+            place(db.Layout(), gap)
+        except ValueError:
+            continue
+        return place(layout, gap)
+    raise ValueError("no spacing of the p drivers keeps their risers apart")

@@ -193,15 +193,17 @@ class Block:
         canvas.rect("hvi", outer[0] - margin, outer[1] - margin, outer[2] + margin, outer[3] + margin)
         row.ring = outer
 
-    def build(self, trunk_nets=(), order=None, left=(), both=(), lead=()):
+    def build(self, trunk_nets=(), order=None, left=(), both=(), lead=(), pairs=None):
         """Draw the rows, assign trunks, pack the channels and wire it all.
 
         Rows are centred on one axis, or aligned on the left. Trunks sit on the right of the rows,
         those named in left on the left, and those in both on each side.
         Nets in lead take the lowest tracks of each channel, in that order,
-        so that mirrored nets can share a track height.
+        and the nets of each pair share a track height where they can.
         """
         self.lead = list(lead)
+        self.pairs = dict(pairs or {})
+        self.pairs.update({b: a for a, b in self.pairs.items()})
         longest = max(row.length() for row in self.rows)
         for index, row in enumerate(self.rows):
             shift = (longest - row.length()) / 2 if self.align == "centre" else 0.0
@@ -337,6 +339,7 @@ class Block:
                     below[down.net].add(up.net)
 
         lead = getattr(self, "lead", [])
+        pairs = getattr(self, "pairs", {})
         rank = lambda n: (lead.index(n) if n in lead else len(lead), spans[n][0], n)
         order = []
         waiting = set(spans)
@@ -344,24 +347,41 @@ class Block:
             ready = [net for net in waiting if not (below[net] & waiting)]
             if not ready:
                 raise ValueError(f"risers cross in a channel, among {sorted(waiting)}")
-            net = min(ready, key=rank)
+            # a net waits for its partner, so that the two can share a track
+            together = [net for net in ready if pairs.get(net) not in waiting or pairs.get(net) in ready]
+            net = min(together or ready, key=rank)
             order.append(net)
             waiting.remove(net)
+            partner = pairs.get(net)
+            if partner in ready:
+                order.append(partner)
+                waiting.remove(partner)
 
         lanes = []
         where = {}
+
+        def fits(index, group):
+            return all(high + 1.0 < a or b + 1.0 < low
+                       for low, high in (spans[net] for net in group) for a, b in lanes[index]["spans"])
+
         for net in order:
-            low, high = spans[net]
-            first = max((where[other] + 1 for other in below[net]), default=0)
+            if net in where:
+                continue
+            group = [net]
+            partner = pairs.get(net)
+            if partner in spans and partner not in where and below[partner] <= set(where):
+                group.append(partner)
+            first = max((where[other] + 1 for member in group for other in below[member]), default=0)
             for index in range(first, len(lanes)):
-                if all(high + 1.0 < a or b + 1.0 < low for a, b in lanes[index]["spans"]):
+                if fits(index, group):
                     break
             else:
                 lanes.append({"nets": [], "spans": []})
                 index = len(lanes) - 1
-            lanes[index]["nets"].append(net)
-            lanes[index]["spans"].append((low, high))
-            where[net] = index
+            for member in group:
+                lanes[index]["nets"].append(member)
+                lanes[index]["spans"].append(spans[member])
+                where[member] = index
         y = channel["bottom"]
         for lane in lanes:
             width = max(self.width_of(net, channel["row"]) for net in lane["nets"])
@@ -389,7 +409,7 @@ class Block:
             if net in channel["tracks"]:
                 ty0, ty1 = channel["tracks"][net]
                 x0, x1 = channel["spans"][net]
-                x = (x0 + x1) / 2 if where == "centre" else x0 + 0.1
+                x = {"centre": (x0 + x1) / 2, "end": x1 - 0.1}.get(where, x0 + 0.1)
                 self.canvas.label("met2", x, (ty0 + ty1) / 2, text)
                 return
         raise KeyError(net)
