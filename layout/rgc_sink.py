@@ -2,8 +2,10 @@
 # rgc_sink.py  placement of the regulated-cascode sink
 # ----------------------------------------------------------------------------
 
+import klayout.db as db
+
 from devices import Canvas, cut_array, mim, via_stack
-from wiring import Block, Device, MetalResistor, Row
+from wiring import DEVICE_GAP, Block, Device, MetalResistor, Row
 
 PORTS = ["VDDH", "VSS", "IIN", "OUT", "VBP"]
 PROBES = ["x", "xsense", "vcg", "tail", "ref", "mirror", "vbc"]
@@ -25,7 +27,7 @@ CAP_W, CAP_L = 16.0, 16.0
 
 # Load-current nets, for 1.17 mA: track and trunk widths in um
 TRACKS = {"VSS": 3.0, "x": 2.0, "OUT": 3.0}
-MIRROR_TRACKS = {"x": 3.0, "ref": 3.0}
+MIRROR_TRACKS = {"VSS": 6.0, "x": 6.0, "ref": 3.0}
 CASCODE_TRACKS = {"VSS": 0.4, "ref": 3.0}
 AUX_TRACKS = {"VSS": 0.4, "x": 0.4}
 TRUNKS = {"VSS": 4.0, "x": 6.0, "OUT": 4.0, "ref": 3.0}
@@ -48,20 +50,22 @@ def unit_rows(input_nets, output_nets, dummy_nets, w, l, nf):
     return rows
 
 
-def draw(layout):
+def place(layout, tail_gap):
     canvas = Canvas(layout, "rgc_sink")
     block = Block(canvas, widths=TRACKS, trunk_widths=TRUNKS, align="left")
     dummy = {"d": "VSS", "g": "VSS", "s": "VSS"}
 
-    # 1:10 mirror, two rows
-    for items in unit_rows({"d": "ref", "g": "IIN", "s": "VSS"}, {"d": "x", "g": "IIN", "s": "VSS"}, dummy,
-                           MIRROR_W, MIRROR_L, MIRROR_NF):
-        block.add(Row("n", "VSS", items, widths=MIRROR_TRACKS))
+    # 1:10 mirror, two rows facing one channel
+    rows = unit_rows({"d": "ref", "g": "IIN", "s": "VSS"}, {"d": "x", "g": "IIN", "s": "VSS"}, dummy,
+                     MIRROR_W, MIRROR_L, MIRROR_NF)
+    block.add(Row("n", "VSS", rows[0], widths=MIRROR_TRACKS))
+    block.add(Row("n", "VSS", rows[1], down=True))
 
-    # cascodes, two rows
-    for items in unit_rows({"d": "IIN", "g": "vbc", "s": "ref"}, {"d": "OUT", "g": "vcg", "s": "x"}, dummy,
-                           CASCODE_W, CASCODE_L, CASCODE_NF):
-        block.add(Row("n", "VSS", items, widths=CASCODE_TRACKS))
+    # cascodes, two rows facing one channel
+    rows = unit_rows({"d": "IIN", "g": "vbc", "s": "ref"}, {"d": "OUT", "g": "vcg", "s": "x"}, dummy,
+                     CASCODE_W, CASCODE_L, CASCODE_NF)
+    block.add(Row("n", "VSS", rows[0], widths=CASCODE_TRACKS))
+    block.add(Row("n", "VSS", rows[1], down=True))
 
     # amplifier load, cascode bias diode and the probe piece
     block.add(Row("n", "VSS", [
@@ -86,29 +90,22 @@ def draw(layout):
 
     # tail units in one row, with the cascode bias source at the end
     tail = [Device(TAIL_W, TAIL_L, 1, {"d": "tail", "g": "VBP", "s": "VDDH"}) for _ in range(TAIL_UNITS)]
-    block.add(Row("p", "VDDH", tail + [Device(BIAS_P[0], BIAS_P[1], 1, {"d": "vbc", "g": "VBP", "s": "VDDH"})]))
+    block.add(Row("p", "VDDH", tail + [Device(BIAS_P[0], BIAS_P[1], 1, {"d": "vbc", "g": "VBP", "s": "VDDH"})],
+                  gap=tail_gap, down=True))
 
     # The trunks of the load current and of ref sit on the left, next to the
     # mirror and cascode rows, which are shorter than the tail row.
     block.build(trunk_nets=PORTS + PROBES, order=["VSS", "x", "ref", "OUT"] + PORTS + PROBES,
                 left=["VSS", "x", "ref", "OUT"])
 
-    # VSS of the 1:10 pair: met3 over both mirror tracks, joined at the
-    # trunk, the centre and the far end. No plate covers the x tracks between
-    # them, to keep x light.
-    tracks = [channel["tracks"]["VSS"] for channel in block.channels[:2]]
+    # VSS of the 1:10 pair: one track under as wide a strip of met3, which
+    # every source of both mirror rows reaches
+    channel = block.channels[0]
+    tx0, tx1 = block.extent(channel, "VSS")
+    ty0, ty1 = channel["tracks"]["VSS"]
     trunk_x0, trunk_x1 = block.trunks["VSS"][0]
-    ends = []
-    for channel in block.channels[:2]:
-        tx0, tx1 = block.extent(channel, "VSS")
-        ty0, ty1 = channel["tracks"]["VSS"]
-        cut_array(canvas, "via2", trunk_x1 + 0.2, ty0, tx1, ty1, 0.2, 0.4, 0.1)
-        canvas.rect("met3", tx0, ty0, tx1, ty1)
-        ends.append(tx1)
-    far = min(ends)
-    centre = (trunk_x1 + far) / 2
-    for x in (centre - 1.5, far - 3.0):
-        canvas.rect("met3", x, tracks[0][0], x + 3.0, tracks[1][1])
+    cut_array(canvas, "via2", trunk_x1 + 0.2, ty0, tx1, ty1, 0.2, 0.4, 0.1)
+    canvas.rect("met3", tx0, ty0, tx1, ty1)
 
     # compensation capacitor above the rows, top plate to vcg on met4
     cap_x = min(row.ring[0] for row in block.rows) + 2.0
@@ -130,3 +127,15 @@ def draw(layout):
     for net in PORTS + PROBES:
         block.label(net)
     return canvas
+
+
+def draw(layout):
+    """The sink, with the first spacing of the tail row whose risers do not cross the pair's."""
+    for step in range(20):
+        gap = DEVICE_GAP + 0.1 * step
+        try:
+            place(db.Layout(), gap)
+        except ValueError:
+            continue
+        return place(layout, gap)
+    raise ValueError("no spacing of the tail row keeps its risers apart")

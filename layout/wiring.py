@@ -277,6 +277,7 @@ class Block:
 
         canvas = self.canvas
         for channel in self.channels:
+            vias = {}
             for pin in channel["pins"]:
                 ty0, ty1 = channel["tracks"][pin.net]
                 via_y = (ty0 + ty1) / 2
@@ -288,7 +289,10 @@ class Block:
                     continue
                 canvas.rect("met1", pin.x - pin.width / 2, pin.y, pin.x + pin.width / 2, via_y)
                 canvas.rect("met1", pin.x - 0.16, via_y - 0.16, pin.x + 0.16, via_y + 0.16)
-                canvas.rect("via1", pin.x - VIA1 / 2, via_y - VIA1 / 2, pin.x + VIA1 / 2, via_y + VIA1 / 2)
+                # risers of one net from both sides may meet at one via
+                if all(abs(pin.x - x) >= 0.33 for x in vias.get(pin.net, [])):
+                    canvas.rect("via1", pin.x - VIA1 / 2, via_y - VIA1 / 2, pin.x + VIA1 / 2, via_y + VIA1 / 2)
+                    vias.setdefault(pin.net, []).append(pin.x)
             # risers of one net from both sides can land side by side
             by_net = {}
             for pin in channel["pins"]:
@@ -335,7 +339,8 @@ class Block:
         downs = [pin for pin in channel["pins"] if pin.down]
         for up in ups:
             for down in downs:
-                if up.net != down.net and abs(up.x - down.x) < (up.width + down.width) / 2 + 0.5:
+                clear = (max(up.width, 0.32) + max(down.width, 0.32)) / 2 + 0.15
+                if up.net != down.net and abs(up.x - down.x) < clear:
                     below[down.net].add(up.net)
 
         lead = getattr(self, "lead", [])
