@@ -182,12 +182,13 @@ module of its own. Every block is a stack of device rows. A row of NMOS sits
 in a p-tap ring and a row of PMOS in an n-well with its own n-tap ring on
 VDDH, so wells and substrate are tied inside each block and the core has one
 ground, VSS. Each terminal rises on met1 into a channel of horizontal met2
-tracks, one per net, above its row (or below it, for a row drawn upside down).
-A net used in more than one channel runs on a vertical met3 trunk beside the
-rows. Ports and probed nets are labelled on metal in each top cell.
+tracks, one per net. Rows that share most of their nets face each other
+across one channel, the upper row drawn upside down. A net used in more than
+one channel runs on a vertical met3 trunk beside the rows. Ports and probed
+nets are labelled on metal in each top cell.
 
 The drawn blocks are listed below with the figure of each block's own
-configuration (``signoff run signoff/NAME.toml``, commit 47b6c85, worst of
+configuration (``signoff run signoff/NAME.toml``, commit 6ead403, worst of
 tt, ss_cold and ff_hot, extracted layout).
 
 .. list-table::
@@ -200,20 +201,20 @@ tt, ss_cold and ff_hot, extracted layout).
      - Own row
      - Worst
    * - lvlshift
-     - 824
-     - 105
+     - 727
+     - 103
      - delay from IN to OUT, VDDL 1.62 V, VDDH 3.6 V, at most 30 ns
-     - 14.7 ns (ss_cold)
+     - 14.3 ns (ss_cold)
    * - hbridge
-     - 27,293
-     - 1,675
+     - 20,842
+     - 1,244
      - each switch at 1.17 mA, 1.8 kOhm, VDDH 3.0 V, at most 43 Ohm
      - 31.3 Ohm (ff_hot)
    * - rgc_sink
-     - 32,792
-     - 1,447
+     - 30,525
+     - 1,285
      - phase margin at code 1, at least 45 deg
-     - 70.2 deg (ff_hot, -20 C)
+     - 69.4 deg (ff_hot, -20 C)
 
 7.1 Wire sizing
 ---------------
@@ -256,52 +257,53 @@ join tracks and trunks in arrays of tens of cuts.
 ----------------------------------
 
 An IR drop between the sources of the input and output units of the mirror
-lowers the output's gate-source voltage. Each mirror row has its 10 output
-units (W = 40 um as two fingers of 20 um) on both sides of its input unit,
-with a dummy at each end, so the two input units share the centroid of the
-20 output units. The sources of each row meet on a VSS track of 3 um of met2
-under 3 um of met3 (0.0114 Ohm/um). The two tracks are joined at the trunk,
-at their centre and at their far end, which gives 0.0057 Ohm/um for the whole
-current. The units span 65 um and the current leaves at one end, so the
-voltage along the span is quadratic, and the input at the centre sits above
-the mean of the outputs by I R' L / 24 = 1.17 mA x 0.0057 Ohm/um x 65 um / 24
-= 18 uV. At the unit's gm/Id of 7.4 per volt this raises the output current by
-0.013%. That gm/Id, and the unit's gain of current with drain voltage below,
-come from a DC sweep of one unit (two fingers of 20 um by 2 um, 58.5 uA,
-drain at 0.3 V, tt), which is not kept in the project. The stub,
-via and contacts of each unit are alike and carry the same current, so they
-add the same degeneration to every unit and cancel in the ratio.
+lowers the output's gate-source voltage. Each of the two mirror rows has its
+10 output units (W = 40 um as two fingers of 20 um) on both sides of its
+input unit, with a dummy at each end, so the two input units share the
+centroid of the 20 output units. The rows face each other, and the sources of
+all 22 units meet on one VSS track of 6 um of met2 under 6 um of met3
+(0.0057 Ohm/um). The units span 65 um and the current leaves at one end, so
+the voltage along the span is quadratic, and the inputs at the centre sit
+above the mean of the outputs by I R' L / 24 = 1.17 mA x 0.0057 Ohm/um x
+65 um / 24 = 18 uV. At the unit's gm/Id of 7.4 per volt this raises the
+output current by 0.013%. That gm/Id, and the unit's gain of current with
+drain voltage below, come from a DC sweep of one unit (two fingers of 20 um
+by 2 um, 58.5 uA, drain at 0.3 V, tt), which is not kept in the project. The
+stub, via and contacts of each unit are alike and carry the same current, so
+they add the same degeneration to every unit and cancel in the ratio.
 
 7.3 Drain side of the sink
 --------------------------
 
 The amplifier holds xsense at ref, so what matters is how far the output
 drains lie below the point where rprobe taps x, compared with how far the
-input drains lie below the pair's tap on ref. Each mirror row's x track
-(3 um of met2) carries half the current. On average an output drain lies
-0.84 mV below the trunk (0.31 mV along a lead of 12.8 um and 0.53 mV over the
-65 um span of the units), and the 6 um met3 trunk adds 0.55 mV or 0.70 mV up
-to the tap, depending on the row, 1.47 mV in all. The input drains reach their 3 um
-ref trunk over 52 um of 3 um track at 58.5 uA, 0.25 mV in all. The output
-units therefore see 1.22 mV less drain voltage than the inputs. A unit gains
-0.030% of current per mV of drain voltage at 0.3 V (tt), so the output
-current falls by 0.037%. The drop on OUT (3 um tracks, 4 um trunk, about
-1.3 mV) only takes headroom, because the output is a current source.
+input drains lie below the pair's tap on ref. The mirror's x track (6 um of
+met2) carries the whole current. On average an output drain lies 0.84 mV
+below the trunk (a lead of 12.8 um and a third of the 65 um span), and the
+6 um met3 trunk adds 0.61 mV over the 66 um up to the cascode channel, above
+which no current flows to the tap, 1.45 mV in all. The input drains reach
+the pair's tap over 52 um of 3 um track and 70 um of 3 um trunk at 117 uA,
+0.38 mV in all. The output units therefore see 1.07 mV less drain voltage
+than the inputs. A unit gains 0.030% of current per mV of drain voltage at
+0.3 V (tt), so the output current falls by 0.032%. The drop on OUT (3 um
+track, 4 um trunk, about 1.7 mV) only takes headroom, because the output is
+a current source.
 
 7.4 Bridge
 ----------
 
 Each diagonal is the mirror image of the other about the centre of the
-block. ELA and ELB run on 6 um tracks of met2 (0.0208 Ohm/um) at the same
-heights in the switch channels, with 4 um trunks (0.0118 Ohm/um) at equal
-distances on either side, and VDDH is fed from trunks on both sides. For the
-cathodic diagonal the sum is 1.20 Ohm (ELB from the top switch to its trunk),
-0.40 Ohm (ELA trunk), 1.24 Ohm (ELA track to the bottom switch), 0.78 Ohm
-(VDDH, two feeds in parallel) and 0.25 Ohm (SNK to its label at the centre),
-3.9 Ohm in all, or 4.5 mV at 1.17 mA. The anodic diagonal is the same by
-symmetry. The wires take 4.5 mV of the 0.19 V headroom margin of row (2).
-They change full scale only through the sink's output impedance, by less than
-0.001%.
+block. The top switches face the bottom switches across one channel, in
+which ELA and ELB run on 6 um tracks of met2 (0.0208 Ohm/um) at one height,
+19.4 um long, labelled at their outer ends. VDDH (6 um) is fed from trunks on
+both sides, and SNK (6 um) is labelled at the centre. For the cathodic
+diagonal the sum is 0.20 Ohm (ELB from the top switch's drains to its port,
+half of its 19.4 um), 0.23 Ohm (ELA from its port to the middle of the
+bottom switch), 0.79 Ohm (VDDH, two feeds of 62 um and 101 um in parallel)
+and 0.26 Ohm (SNK to its label), 1.5 Ohm in all, or 1.7 mV at 1.17 mA. The
+anodic diagonal is the same by symmetry. The wires take 1.7 mV of the 0.19 V
+headroom margin of row (2). They change full scale only through the sink's
+output impedance, by less than 0.001%.
 
 7.5 Fingers in another model bin
 --------------------------------
@@ -312,8 +314,7 @@ with one bin from 20 um to 100 um, so the fingers were simulated with other
 model parameters than the schematic's 40 um and 50 um units. The stage's
 rout bench (tt, VDDH 3.0 V) fell from 141.4 MOhm and 61.7 MOhm with every
 block a schematic (commit 54e639b) to 124.4 MOhm and 56.4 MOhm at -20 C and
-85 C (commit 3aae162). The units are now two fingers of 20 um and 25 um, and
-the same bench reads 139.3 MOhm and 61.0 MOhm (commit 47b6c85).
+85 C (commit 3aae162). The units are now two fingers of 20 um and 25 um.
 
 7.6 Wiring of the level-shifter latch
 -------------------------------------
@@ -322,63 +323,20 @@ The first level shifter put its NMOS and PMOS rows each under a channel of
 its own, joined by a trunk for every shared net. X and Y carried 29 fF each
 (the schematic estimate was 3 fF), and the shifter's own bench at VDDL
 1.62 V, VDDH 3.6 V and tt read 6.7 ns and 20.7 ns for the rising and falling
-edges (layout of commit 3aae162), against 2.0 ns and 7.3 ns for the schematic. The
-PMOS row is now drawn upside down over one channel shared with the NMOS row,
-with no trunk. The cell shrank from 1,632 um2 to 824 um2, the wiring from
-199 fF to 105 fF, and the worst delay of the three corners is 14.7 ns.
+edges (layout of commit 3aae162), against 2.0 ns and 7.3 ns for the
+schematic. The PMOS row is now drawn upside down over one channel shared
+with the NMOS row, with no trunk. The cell shrank from 1,632 um2 to 727 um2,
+X and Y carry 13 fF and 14 fF, and the same bench reads 4.4 ns and 13.7 ns.
 
 7.7 Wiring on x and vcg
 -----------------------
 
-The extracted sink carries 456 fF on x and 322 fF on vcg (commit 47b6c85),
+The extracted sink carries 418 fF on x and 282 fF on vcg (commit 6ead403),
 against the 50 fF and 20 fF that the schematic estimated. The sink's own
-bench at code 1 and tt reads a unity-gain frequency of 6.36 MHz and 5.07 MHz
+bench at code 1 and tt reads a unity-gain frequency of 6.49 MHz and 5.16 MHz
 at -20 C and 85 C, against 7.39 MHz and 5.95 MHz for the schematic, and a
-phase margin of 70.2 deg and 72.1 deg, against 73.1 deg and 74.6 deg. A met3
+phase margin of 69.5 deg and 71.7 deg, against 73.1 deg and 74.6 deg. A met3
 plate over both mirror rows first joined their VSS tracks. It covered the x
-tracks between them, and x carried 576 fF (commit 3c07316). VSS now runs on
-met3 strips over its own tracks, joined by short straps, and the cascode and
-amplifier channels keep narrow tracks where no load current flows.
-
-7.8 Stage figures with the drawn core
--------------------------------------
-
-With the extracted hbridge, lvlshift and rgc_sink in place of their
-schematics, the short benches of the stage give the figures below at tt
-(``signoff sim signoff/torvel.toml BENCH --corner tt``). The schematic column
-is commit 54e639b with every block a schematic, and the extracted column is
-commit 47b6c85. The loop figures of the extracted column come from a copy of
-the loop bench without its pair-margin lines, which read device operating
-points that the extracted netlist does not name.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 34 33 33
-
-   * - Figure (tt)
-     - Schematic
-     - Extracted core
-   * - compliance ifs_change_pct, -20 C and 85 C
-     - -0.00027 and -0.00046
-     - -0.00028 and -0.00047
-   * - compliance vsnk_v, -20 C and 85 C
-     - 0.8401 and 0.8155
-     - 0.8400 and 0.8155
-   * - rout_mohm, -20 C and 85 C at VDDH 3.0 V
-     - 141.4 and 61.7
-     - 139.3 and 61.0
-   * - rout_mohm, 27 C
-     - 235.6
-     - 230.2
-   * - pm_deg, codes 1, 8, 63, -20 C
-     - 72.7 to 82.5
-     - 70.0 to 78.2
-   * - pm_deg, codes 1, 8, 63, 85 C
-     - 74.3 to 82.3
-     - 72.0 to 77.8
-   * - ugf_mhz, -20 C
-     - 7.30 to 7.45
-     - 6.36 to 6.63
-   * - ugf_mhz, 85 C
-     - 5.88 to 6.29
-     - 5.07 to 5.55
+tracks between them, and x carried 576 fF (commit 3c07316). The VSS track
+now has met3 over itself alone, and the cascode and amplifier channels keep
+narrow tracks where no load current flows.
