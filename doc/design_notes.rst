@@ -340,3 +340,46 @@ plate over both mirror rows first joined their VSS tracks. It covered the x
 tracks between them, and x carried 576 fF (commit 3c07316). The VSS track
 now has met3 over itself alone, and the cascode and amplifier channels keep
 narrow tracks where no load current flows.
+
+7.8 Stage figures with the drawn core
+-------------------------------------
+
+With the extracted hbridge, lvlshift and rgc_sink in place of their
+schematics, the short benches of the stage give the figures below at tt
+(``signoff sim signoff/torvel.toml BENCH --corner tt``). The schematic column
+is commit 54e639b with every block a schematic, and the extracted column is
+commit 6ead403. The loop figures of the extracted column come from a copy of
+the loop bench without its pair-margin lines, which read device operating
+points that the extracted netlist does not name.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 33 33
+
+   * - Figure (tt)
+     - Schematic
+     - Extracted core
+   * - compliance ifs_change_pct, -20 C and 85 C
+     - -0.00027 and -0.00046
+     - -0.00028 and -0.00047
+   * - compliance vsnk_v, -20 C and 85 C
+     - 0.8401 and 0.8155
+     - 0.8400 and 0.8155
+   * - rout_mohm, -20 C and 85 C at VDDH 3.0 V
+     - 141.4 and 61.7
+     - 139.3 and 61.0
+   * - rout_mohm, 27 C
+     - 235.6
+     - 230.2
+   * - pm_deg, codes 1, 8, 63, -20 C
+     - 72.7 to 82.5
+     - 69.2 to 77.6
+   * - pm_deg, codes 1, 8, 63, 85 C
+     - 74.3 to 82.3
+     - 71.6 to 77.2
+   * - ugf_mhz, -20 C
+     - 7.30 to 7.45
+     - 6.49 to 6.77
+   * - ugf_mhz, 85 C
+     - 5.88 to 6.29
+     - 5.16 to 5.66
