@@ -14,16 +14,16 @@ PROBES = ["x", "xsense", "vcg", "tail", "ref", "mirror", "vbc"]
 # Sizes, as in the schematic (um)
 # ----------------------------------------------------------------------------
 
-MIRROR_W, MIRROR_L, MIRROR_NF = 40.0, 2.0, 2      # a unit of M1 and M2
-CASCODE_W, CASCODE_L, CASCODE_NF = 50.0, 1.0, 2   # a unit of M3 and M4
-INPUT_UNITS, OUTPUT_UNITS = 2, 20
-TAIL_W, TAIL_L, TAIL_UNITS = 2.0, 8.0, 12
-PAIR_W, PAIR_L, PAIR_PARTS = 60.0, 4.0, 2         # each side in PAIR_PARTS pieces
-LOAD_W, LOAD_L = 4.0, 4.0
-BIAS_P = (2.0, 8.0)
-BIAS_N = (1.0, 8.0)
-PROBE_W, PROBE_L = 0.5, 0.5
-CAP_W, CAP_L = 16.0, 16.0
+MIRROR_W,  MIRROR_L,  MIRROR_NF  = 40.0, 2.0, 2    # a unit of M1 and M2
+CASCODE_W, CASCODE_L, CASCODE_NF = 50.0, 1.0, 2    # a unit of M3 and M4
+INPUT_UNITS, OUTPUT_UNITS        = 2, 20
+TAIL_W,    TAIL_L,    TAIL_UNITS = 2.0, 8.0, 12
+PAIR_W,    PAIR_L,    PAIR_PIECES = 60.0, 4.0, 4   # a side of the pair
+LOAD_W,    LOAD_L                = 4.0, 4.0
+BIAS_P                           = (2.0, 8.0)
+BIAS_N                           = (1.0, 8.0)
+PROBE_W,   PROBE_L               = 0.5, 0.5
+CAP_W,     CAP_L                 = 16.0, 16.0
 
 # Load-current nets, for 1.17 mA: track and trunk widths in um
 TRACKS = {"VSS": 3.0, "x": 2.0, "OUT": 3.0}
@@ -44,7 +44,7 @@ def unit_rows(input_nets, output_nets, dummy_nets, w, l, nf):
     for _ in range(2):
         units = [Device(w / nf, l, nf, output_nets) for _ in range(per_row)]
         middle = per_row // 2
-        for k in range(INPUT_UNITS // 2):
+        for _ in range(INPUT_UNITS // 2):
             units.insert(middle, Device(w / nf, l, nf, input_nets))
         rows.append([Device(w / nf, l, nf, dummy_nets)] + units + [Device(w / nf, l, nf, dummy_nets)])
     return rows
@@ -75,18 +75,15 @@ def place(layout, tail_gap):
         MetalResistor(PROBE_W, PROBE_L, {"a": "x", "b": "xsense"}),
     ], gap=1.0, widths=AUX_TRACKS))
 
-    # pair, A B B A with a dummy at each end, in its own ring on VDDH
-    part = PAIR_W / PAIR_PARTS
+    # pair, A B B A A B B A with a dummy at each end, in its own ring on VDDH
+    piece = PAIR_W / PAIR_PIECES
     side_a = {"d": "vcg", "g": "xsense", "s": "tail"}
     side_b = {"d": "mirror", "g": "ref", "s": "tail"}
     pair_dummy = {"d": "VDDH", "g": "VDDH", "s": "VDDH"}
-    pieces = []
-    for k in range(PAIR_PARTS):
-        pieces += [side_a, side_b] if k % 2 == 0 else [side_b, side_a]
-    pieces = pieces + pieces[::-1]
-    pair = [Device(part / 2, PAIR_L, 1, nets) for nets in pieces]
-    block.add(Row("p", "VDDH", [Device(part / 2, PAIR_L, 1, pair_dummy)] + pair
-                  + [Device(part / 2, PAIR_L, 1, pair_dummy)]))
+    pieces = [side_a, side_b, side_b, side_a] * (PAIR_PIECES // 2)
+    pair = [Device(piece, PAIR_L, 1, nets) for nets in pieces]
+    block.add(Row("p", "VDDH", [Device(piece, PAIR_L, 1, pair_dummy)] + pair
+                  + [Device(piece, PAIR_L, 1, pair_dummy)]))
 
     # tail units in one row, with the cascode bias source at the end
     tail = [Device(TAIL_W, TAIL_L, 1, {"d": "tail", "g": "VBP", "s": "VDDH"}) for _ in range(TAIL_UNITS)]
