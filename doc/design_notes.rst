@@ -383,3 +383,8 @@ points that the extracted netlist does not name.
    * - ugf_mhz, 85 C
      - 5.88 to 6.29
      - 5.16 to 5.66
+
+The codes bench was run at tt on commit 6ead403, once with ``--schematic``
+and once extracted, without mismatch. Both read a full scale of 1.17305 mA
+in each polarity, a largest DNL of 0.0028 LSB and a largest INL of
+0.0035 LSB.
