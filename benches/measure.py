@@ -202,6 +202,75 @@ def pulse_command(arguments):
 
 
 # ----------------------------------------------------------------------------
+# Supply sequences: SAFE trip, release and turn-off
+# ----------------------------------------------------------------------------
+
+def first_crossing(time, signal, rising, start, stop):
+    """First crossing of zero in one direction between start and stop, or None."""
+    found = crossings(time, signal, 0.0, rising)
+    found = found[(found >= start) & (found < stop)]
+    return float(found[0]) if found.size else None
+
+
+def supply_figures(time, load, safe, vddh, vddl, loss, ramp, allowance=10e-6, powered=1.0):
+    """Figures of the three supply sequences of the supply bench.
+
+    The run holds a power-up (VDDH first, then VDDL) until loss, VDDL lost and
+    restored until ramp, and a slow VDDL ramp down and up after ramp. SAFE is
+    high where it stands above half of VDDH, read only while VDDH is above
+    powered. The load current must be under 1 LSB while SAFE is high, except
+    for the allowance after each trip.
+    """
+    if not 0 < loss < ramp < time[-1]:
+        raise MeasureError(f"sequence marks {loss:.4g} s and {ramp:.4g} s do not fit a run of {time[-1]:.4g} s")
+    up = np.nonzero(vddh > powered)[0]
+    if up.size == 0:
+        raise MeasureError(f"VDDH never rises above {powered} V")
+    level = np.where(vddh > powered, safe - 0.5 * vddh, 0.0)
+    powered_at = float(time[up[0]])
+
+    # Power-up: SAFE must be high once VDDH is up, until VDDL releases it.
+    release = first_crossing(time, level, False, powered_at, loss)
+    if release is None:
+        raise MeasureError("SAFE never releases after power-up")
+    window = time <= release
+    currents = [float(np.max(np.abs(load[window])))]
+    release_voltages = [float(np.interp(release, time, vddl))]
+
+    trips, offs = [], []
+    for start, stop in ((loss, ramp), (ramp, time[-1])):
+        trip = first_crossing(time, level, True, start, stop)
+        if trip is None:
+            raise MeasureError(f"SAFE never trips after {start:.4g} s")
+        back = first_crossing(time, level, False, trip, stop)
+        if back is None:
+            raise MeasureError(f"SAFE never releases after the trip at {trip:.4g} s")
+        offs.append(settle_time(time, load, trip, 0.0, back))
+        late = (time >= trip + allowance) & (time <= back)
+        currents.append(float(np.max(np.abs(load[late]))) if np.any(late) else 0.0)
+        trips.append(float(np.interp(trip, time, vddl)))
+        release_voltages.append(float(np.interp(back, time, vddl)))
+
+    # The slow ramp gives the static thresholds; the fast steps are printed too.
+    return {
+        "safe_current_ua": [value * 1e6 for value in currents],
+        "off_us": [value * 1e6 for value in offs],
+        "trip_v": [trips[1]],
+        "release_v": [release_voltages[2]],
+        "trip_loss_v": [trips[0]],
+        "release_powerup_v": [release_voltages[0]],
+    }
+
+
+def supply_command(arguments):
+    time, (load, safe, vddh, vddl) = wrdata_signals(arguments.data, 4)
+    figures = supply_figures(time, load, safe, vddh, vddl, arguments.loss, arguments.ramp)
+    for name, values in figures.items():
+        for value in values:
+            print(f"{name} = {value:.6g}")
+
+
+# ----------------------------------------------------------------------------
 # Loop gain
 # ----------------------------------------------------------------------------
 
@@ -257,6 +326,11 @@ def main(argv=None):
     pulse.add_argument("data")
     pulse.add_argument("--level", type=float, default=0.9, help="logic threshold of clock and controls, V")
     pulse.set_defaults(run=pulse_command)
+    supply = commands.add_parser("supply", help="SAFE thresholds and turn-off of the supply sequences")
+    supply.add_argument("data")
+    supply.add_argument("--loss", type=float, default=150e-6, help="start of the VDDL loss sequence, s")
+    supply.add_argument("--ramp", type=float, default=270e-6, help="start of the slow VDDL ramp, s")
+    supply.set_defaults(run=supply_command)
     loop = commands.add_parser("loop", help="unity-gain frequency and phase margin of a loop gain")
     loop.add_argument("data")
     loop.set_defaults(run=loop_command)
