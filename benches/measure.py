@@ -254,7 +254,7 @@ def supply_figures(time, load, safe, vddh, vddl, loss, ramp, allowance=10e-6, po
     # The slow ramp gives the static thresholds; the fast steps are printed too.
     return {
         "safe_current_ua": [value * 1e6 for value in currents],
-        "off_us": [value * 1e6 for value in offs],
+        "off_ns": [value * 1e9 for value in offs],
         "trip_v": [trips[1]],
         "release_v": [release_voltages[2]],
         "trip_loss_v": [trips[0]],

@@ -61,18 +61,18 @@ def test_supply_known_answer():
     assert result["release_v"][0] == pytest.approx(RELEASE, abs=2e-3)
     assert result["release_powerup_v"][0] == pytest.approx(RELEASE, abs=2e-3)
     # 1.17 mA decays to 1 LSB (a 63rd) after tau ln 63
-    for off in result["off_us"]:
-        assert off == pytest.approx(math.log(63), abs=0.1)
+    for off in result["off_ns"]:
+        assert off == pytest.approx(1e3 * math.log(63), abs=100)
     assert max(result["safe_current_ua"]) < 0.1
 
 
 def test_a_slower_turn_off_reads_longer():
-    assert figures(tau=3e-6)["off_us"][0] == pytest.approx(3 * math.log(63), abs=0.2)
+    assert figures(tau=3e-6)["off_ns"][0] == pytest.approx(3e3 * math.log(63), abs=200)
 
 
 def test_current_that_safe_does_not_stop_fails_both_figures():
     result = figures(stuck=0.5)
-    assert min(result["off_us"]) > 50
+    assert min(result["off_ns"]) > 50e3
     assert min(result["safe_current_ua"][1:]) == pytest.approx(585, rel=1e-3)
 
 
