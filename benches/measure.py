@@ -19,6 +19,7 @@ import numpy as np
 LSB_LOAD = 1.17e-3 / 63          # 1 LSB at the load, A
 CODES = 64
 TAIL_CYCLES = 2
+EDGE_SPAN = 1e-6                 # window of the phase-edge figures, s
 
 
 class MeasureError(Exception):
@@ -141,6 +142,21 @@ def settle_time(time, current, edge, final, limit, tolerance=LSB_LOAD):
     return float(t[last] + (e0 - tolerance) * (t[last + 1] - t[last]) / (e0 - e1) - edge)
 
 
+def edge_figures(time, current, start, final, span=EDGE_SPAN):
+    """Peak |current| in mA and charge beyond |final| in pC over span after start.
+
+    The charge is the integral of |i| - |final|, so overshoot counts positive
+    and a slow rise negative.
+    """
+    if not (time[0] <= start and start + span <= time[-1]):
+        raise MeasureError(f"no samples over {span:.3g} s after the phase edge at {start:.4g} s")
+    inside = (time >= start) & (time <= start + span)
+    peak = max(float(np.max(np.abs(current[inside]))),
+               abs(float(np.interp(start, time, current))), abs(float(np.interp(start + span, time, current))))
+    excess = integral(time, np.abs(current), start, start + span) - abs(final) * span
+    return peak * 1e3, excess * 1e12
+
+
 def pulse_figures(time, load, supply, clock, first, second, level, tail=10e-6):
     """Figures of one biphasic pulse.
 
@@ -182,6 +198,8 @@ def pulse_figures(time, load, supply, clock, first, second, level, tail=10e-6):
         settle_time(time, load, second_off, 0.0, min(time[-1], second_off + (second_on - first_off) + 20e-6)),
     ]
 
+    edges = [edge_figures(time, load, first_on, first_final), edge_figures(time, load, second_on, second_final)]
+
     window = (time > first_on + 0.2 * (first_off - first_on)) & (time < first_off - 0.1 * (first_off - first_on))
     overhead = integral(time, supply - np.abs(load), time[window][0], time[window][-1])
     overhead /= time[window][-1] - time[window][0]
@@ -190,6 +208,8 @@ def pulse_figures(time, load, supply, clock, first, second, level, tail=10e-6):
         "net_charge_pct": [net_pct],
         "settle_ns": [value * 1e9 for value in settle],
         "overhead_ua": [overhead * 1e6],
+        "peak_ma": [peak for peak, _ in edges],
+        "edge_charge_pc": [charge for _, charge in edges],
     }
 
 

@@ -20,9 +20,18 @@ vtrig trig  0 pwl(0 0 5u 0 5.002u {vddl} 7u {vddl} 7.002u 0)
 * Sequencer
 * ----------------------------------------------------------------------------
 
-* amp 63, width 100, gap 10; dis_len 50 is compiled into the wrapper
+* Code, one source a bit
+.param amp=63
+vamp5 amp5 0 {vddl * (floor((amp + 0.25)/32) - 2*floor((amp + 0.25)/64))}
+vamp4 amp4 0 {vddl * (floor((amp + 0.25)/16) - 2*floor((amp + 0.25)/32))}
+vamp3 amp3 0 {vddl * (floor((amp + 0.25)/8) - 2*floor((amp + 0.25)/16))}
+vamp2 amp2 0 {vddl * (floor((amp + 0.25)/4) - 2*floor((amp + 0.25)/8))}
+vamp1 amp1 0 {vddl * (floor((amp + 0.25)/2) - 2*floor((amp + 0.25)/4))}
+vamp0 amp0 0 {vddl * (floor((amp + 0.25)/1) - 2*floor((amp + 0.25)/2))}
+
+* width 100, gap 10; dis_len 50 is compiled into the wrapper
 aadc [clk rst_n trig
-+     hi hi hi hi hi hi
++     amp5 amp4 amp3 amp2 amp1 amp0
 +     0 hi hi 0 0 hi 0 0
 +     0 0 0 0 hi 0 hi 0]
 +    [s_clk s_rst_n s_trig s_a5 s_a4 s_a3 s_a2 s_a1 s_a0

@@ -175,6 +175,65 @@ def test_charge_after_the_pulse_is_left_out():
     assert figures["net_charge_pct"][0] == pytest.approx(100 * 1e-9 / 117.5e-9, rel=0.02)
 
 
+def triangle(time, start, base, height):
+    """A triangle of the given base and height, from start; its area is base * height / 2."""
+    return height * np.clip(1 - np.abs(time - start - base / 2) / (base / 2), 0, None)
+
+
+# The clock edge is read between two samples, so these cases take 1 ns steps
+# to keep that error under 1 pC.
+FINE = 1e-9
+
+
+def test_edge_figures_of_a_plain_rise():
+    # A rise with time constant TAU falls short of full scale by TAU * I.
+    figures = measure.pulse_figures(*synthetic_pulse(step=FINE), level=0.9)
+    assert figures["peak_ma"] == pytest.approx([FULL_SCALE * 1e3] * 2, rel=1e-3)
+    assert figures["edge_charge_pc"] == pytest.approx([-FULL_SCALE * TAU * 1e12] * 2, rel=0.01)
+
+
+@pytest.mark.parametrize("phase", [0, 1])
+def test_edge_figures_of_a_spike_in_either_phase(phase):
+    # A 40 ns triangle of 2 mA in the direction of the phase, 10 ns after its
+    # edge, adds 40 pC, and the peak is the triangle on top of the rise.
+    time, load, supply, clock, first, second = synthetic_pulse(step=FINE)
+    plain = measure.pulse_figures(time, load, supply, clock, first, second, level=0.9)["edge_charge_pc"]
+    edge = 23.5e-6 if phase == 0 else 133.5e-6
+    direction = -1.0 if phase == 0 else 1.0
+    load += direction * triangle(time, edge + 10e-9, 40e-9, 2e-3)
+    figures = measure.pulse_figures(time, load, supply, clock, first, second, level=0.9)
+    rise = FULL_SCALE * (1 - math.exp(-30e-9 / TAU))
+    assert figures["peak_ma"][phase] == pytest.approx((2e-3 + rise) * 1e3, rel=2e-3)
+    assert figures["peak_ma"][1 - phase] == pytest.approx(FULL_SCALE * 1e3, rel=1e-3)
+    assert figures["edge_charge_pc"][phase] - plain[phase] == pytest.approx(40.0, rel=1e-3)
+    assert figures["edge_charge_pc"][1 - phase] == pytest.approx(plain[1 - phase], abs=1e-6)
+
+
+def test_edge_figures_of_an_overshoot_and_a_reversed_spike():
+    # A first phase that starts 30% high and decays to full scale leaves
+    # +0.3 * I * TAU. The second phase steps to full scale 100 ns late, after
+    # a reversed 1.5 mA triangle of 30 pC, which counts as charge beyond the
+    # final current: 30 pC - 100 ns * I.
+    time, load, supply, clock, first, second = synthetic_pulse(step=FINE)
+    first_phase = (time >= 23.5e-6) & (time < 123.5e-6)
+    load[first_phase] = -FULL_SCALE * (1 + 0.3 * np.exp(-(time[first_phase] - 23.5e-6) / TAU))
+    second_phase = (time >= 133.5e-6) & (time < 233.5e-6)
+    load[second_phase] = np.where(time[second_phase] < 133.6e-6, 0.0, FULL_SCALE)
+    load -= triangle(time, 133.5e-6 + 10e-9, 40e-9, 1.5e-3)
+    figures = measure.pulse_figures(time, load, supply, clock, first, second, level=0.9)
+    assert figures["edge_charge_pc"][0] == pytest.approx(0.3 * FULL_SCALE * TAU * 1e12, rel=0.03)
+    assert figures["peak_ma"][0] == pytest.approx(1.3 * FULL_SCALE * 1e3, rel=0.01)
+    assert figures["edge_charge_pc"][1] == pytest.approx(30 - FULL_SCALE * 100e-9 * 1e12, abs=1.5)
+    assert figures["peak_ma"][1] == pytest.approx(1.5, rel=1e-3)
+
+
+def test_edge_figures_need_a_microsecond_of_data():
+    time, load, supply, clock, first, second = synthetic_pulse()
+    keep = time < 133.5e-6 + 0.5e-6
+    with pytest.raises(measure.MeasureError):
+        measure.edge_figures(time[keep], load[keep], 133.5e-6, FULL_SCALE)
+
+
 def test_pulse_with_a_missing_phase_fails():
     time, load, supply, clock, first, second = synthetic_pulse()
     with pytest.raises(measure.MeasureError):
@@ -191,6 +250,8 @@ def test_pulse_file_round_trip(tmp_path, capsys):
     printed = capsys.readouterr().out.splitlines()
     assert sum(line.startswith("settle_ns = ") for line in printed) == 4
     assert sum(line.startswith("phase_charge_nc = ") for line in printed) == 2
+    assert sum(line.startswith("peak_ma = ") for line in printed) == 2
+    assert sum(line.startswith("edge_charge_pc = ") for line in printed) == 2
 
 
 def test_pulse_file_with_unequal_columns_fails(tmp_path):
