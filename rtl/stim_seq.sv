@@ -142,9 +142,23 @@ module stim_seq (
     // clock edge that changes the phase, with no decode glitch.
     logic phase_next;
     logic cathodic_next;
+    logic anodic_next;
+    logic first_top_next;
+    logic second_top_next;
 
     assign phase_next    = (next == FIRST) || (next == SECOND);
-    assign cathodic_next = (next == FIRST) ? ~anodic_q : anodic_q;
+    assign anodic_next   = (state == IDLE) ? anodic_first : anodic_q;
+    assign cathodic_next = (next == FIRST) ? ~anodic_next : anodic_next;
+
+    // A top switch holds both electrodes near VDDH from ARM to SECOND, so at
+    // each phase onset the swinging electrode discharges into the sink instead
+    // of charging through the load. ARM uses the second phase's top, so both
+    // onsets hand one top over to the other and are delayed alike by the
+    // driver's hold time. No top is on in TAIL, because a top that opens as
+    // DISCHARGE begins kicks a current through the load. The two tops are
+    // never on in one state, or a real electrode would discharge through them.
+    assign first_top_next  = (next == FIRST) || (next == GAP);
+    assign second_top_next = (next == ARM) || (next == SECOND);
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -165,10 +179,10 @@ module stim_seq (
             dac_en <= (next == ARM) || (next == GAP) || phase_next ||
                       (next == TAIL && state != TAIL);
             dummy  <= (next == ARM) || (next == GAP) || (next == TAIL);
-            top_a  <= phase_next && !cathodic_next;
-            bot_b  <= phase_next && !cathodic_next;
-            top_b  <= phase_next && cathodic_next;
+            top_a  <= (first_top_next && anodic_next) || (second_top_next && !anodic_next);
+            top_b  <= (first_top_next && !anodic_next) || (second_top_next && anodic_next);
             bot_a  <= phase_next && cathodic_next;
+            bot_b  <= phase_next && !cathodic_next;
             dis    <= (next == IDLE || next == DISCHARGE);
             busy   <= (next != IDLE);
         end
