@@ -10,7 +10,7 @@
 * ----------------------------------------------------------------------------
 
 * pin resistor
-xrpin     IREF     VBP      VSS      sky130_fd_pr__res_high_po w=1 l=2  $ about 1 kOhm, keeps pin capacitance off VBP
+xrpin     IREF     VBP      VSS      sky130_fd_pr__res_high_po w=0.69 l=1.06  $ about 1 kOhm at a characterised width, keeps pin capacitance off VBP
 
 * 16 units
 xref01    VBP      VBP      VDDH     VDDH     sky130_fd_pr__pfet_g5v0d10v5 w=2     l=8    ad=0.58 as=0.58 pd=4.58 ps=4.58  $ DAC unit, 16 of them carry 29.8 uA
