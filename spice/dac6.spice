@@ -38,10 +38,30 @@ xcvbp     VBP      VDDH     sky130_fd_pr__cap_mim_m3_1 w=30 l=30  $ about 1.8 pF
 * ----------------------------------------------------------------------------
 
 * The gate line is reconnected through a weak gate on purpose. Its 3 pF then
-* settles over 2 to 3 us, and VBP steps by 70 mV instead of 0.3 V.
+* settles over about 4 us, and VBP steps by 60 mV to 90 mV instead of 0.3 V.
 xengn     GATE     EN       VBP      VSS      sky130_fd_pr__nfet_g5v0d10v5 w=0.42  l=4    ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ weak, see above
 xengp     GATE     EN_B     VBP      VDDH     sky130_fd_pr__pfet_g5v0d10v5 w=0.42  l=4    ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ weak, see above
 xenoff    GATE     EN       VDDH     VDDH     sky130_fd_pr__pfet_g5v0d10v5 w=1     l=0.5  ad=0.29 as=0.29 pd=2.58 ps=2.58  $ strong, units off within 0.1 us
+
+* late strong connection
+* Through the weak gate alone the line follows its capacitance above about
+* 100 kHz, and its share to ground lets VDDH ripple into the units. RAMP
+* crosses the inverter about 3.5 us after EN, once the line has settled to
+* within a few mV, and a strong gate then holds the line at VBP. The half of
+* each pair driven by EN or EN_B opens the path as EN falls, before xenoff
+* conducts.
+xdlys     DLYS     VBP      VDDH     VDDH     sky130_fd_pr__pfet_g5v0d10v5 w=0.42  l=20   ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ about 0.2 uA into xcdly
+xdlyen    RAMP     EN_B     DLYS     VDDH     sky130_fd_pr__pfet_g5v0d10v5 w=0.42  l=0.5  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdlyrst   RAMP     EN_B     VSS      VSS      sky130_fd_pr__nfet_g5v0d10v5 w=0.42  l=0.5  ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ clears RAMP while EN is low
+xcdly     RAMP     VSS      sky130_fd_pr__cap_mim_m3_1 w=15 l=15  $ about 0.5 pF, 3.1 us to 4.1 us to the inverter
+xramp1p   RAMP_B   RAMP     VDDH     VDDH     sky130_fd_pr__pfet_g5v0d10v5 w=0.42  l=8    ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ long, limits crowbar current on the slow ramp
+xramp1n   RAMP_B   RAMP     VSS      VSS      sky130_fd_pr__nfet_g5v0d10v5 w=0.42  l=8    ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xramp2p   LATE     RAMP_B   VDDH     VDDH     sky130_fd_pr__pfet_g5v0d10v5 w=0.42  l=0.5  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xramp2n   LATE     RAMP_B   VSS      VSS      sky130_fd_pr__nfet_g5v0d10v5 w=0.42  l=0.5  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xlaten1   GATE     EN       LATEN    VSS      sky130_fd_pr__nfet_g5v0d10v5 w=4     l=0.5  ad=1.16 as=1.16 pd=8.58 ps=8.58  $ a few kOhm, line pole above 10 MHz
+xlaten2   LATEN    LATE     VBP      VSS      sky130_fd_pr__nfet_g5v0d10v5 w=4     l=0.5  ad=1.16 as=1.16 pd=8.58 ps=8.58
+xlatep1   GATE     EN_B     LATEP    VDDH     sky130_fd_pr__pfet_g5v0d10v5 w=4     l=0.5  ad=1.16 as=1.16 pd=8.58 ps=8.58  $ carries the line where VBP is high (ff)
+xlatep2   LATEP    RAMP_B   VBP      VDDH     sky130_fd_pr__pfet_g5v0d10v5 w=4     l=0.5  ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * ----------------------------------------------------------------------------
 * Unit current sources
