@@ -19,6 +19,22 @@ rload ela elb 1k
 vinject xdut.xsink.xsense xdut.xsink.x dc 0 ac 1
 
 * ----------------------------------------------------------------------------
+* Replica of the pair
+* ----------------------------------------------------------------------------
+
+* A drawn sink's devices are renamed by extraction, so the pair margin is read
+* from copies of the two pair devices in the bench. Their terminals follow the
+* sink's inner nets through ideal sources, so each copy carries the same
+* current and has the same vdsat as the device it copies.
+erep_tail     rep_tail     0  xdut.xsink.tail    0  1
+erep_gate_a   rep_gate_a   0  xdut.xsink.xsense  0  1
+erep_drain_a  rep_drain_a  0  xdut.xsink.vcg     0  1
+erep_gate_b   rep_gate_b   0  xdut.xsink.ref     0  1
+erep_drain_b  rep_drain_b  0  xdut.xsink.mirror  0  1
+xrep_a  rep_drain_a  rep_gate_a  rep_tail  vddh  sky130_fd_pr__pfet_g5v0d10v5  w=60  l=4  ad=17.4  as=17.4  pd=120.6  ps=120.6
+xrep_b  rep_drain_b  rep_gate_b  rep_tail  vddh  sky130_fd_pr__pfet_g5v0d10v5  w=60  l=4  ad=17.4  as=17.4  pd=120.6  ps=120.6
+
+* ----------------------------------------------------------------------------
 * Codes 1, 8 and 63
 * ----------------------------------------------------------------------------
 
@@ -28,8 +44,8 @@ foreach code 1 8 63
   reset
   op
   .include latch_check.inc
-  let pair_a = abs(@m.xdut.xsink.xmpa.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xdut.xsink.xmpa.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
-  let pair_b = abs(@m.xdut.xsink.xmpb.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xdut.xsink.xmpb.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
+  let pair_a = abs(@m.xrep_a.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xrep_a.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
+  let pair_b = abs(@m.xrep_b.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xrep_b.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
   let pair_margin_v = pair_a
   if pair_b lt pair_a
     let pair_margin_v = pair_b
