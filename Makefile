@@ -7,7 +7,7 @@ CONFIG  := signoff/torvel.toml
 RTL     := rtl/stim_seq.sv rtl/stim_seq_cosim.sv
 BUILD   := build
 
-.PHONY: all rtl pulse test signoff clean
+.PHONY: all rtl pulse pulse-codes crossings test signoff clean
 
 all: rtl
 
@@ -28,6 +28,44 @@ $(BUILD)/rtl/stim_seq_cosim.vvp: $(RTL)
 pulse: rtl
 	signoff sim $(CONFIG) pulse --corner tt --out $(BUILD)/pulse
 	$(PYTHON) benches/plot_pulse.py $(BUILD)/pulse doc/pulse_tt.png
+
+# ----------------------------------------------------------------------------
+# Pulse at codes 1, 32 and 63, typical
+# ----------------------------------------------------------------------------
+
+PULSE_CODES := 1 32 63
+
+pulse-codes: $(foreach code,$(PULSE_CODES),$(BUILD)/pulse_codes/code$(code).log)
+	cat $^ > $(BUILD)/pulse_codes.txt
+
+$(BUILD)/pulse_codes/code%.log: rtl
+	mkdir -p $(@D)
+	signoff sim $(CONFIG) pulse --corner tt --at amp=$* --out $(BUILD)/pulse_codes/code$* > $@.part 2>&1
+	mv $@.part $@
+
+# ----------------------------------------------------------------------------
+# Crossings, outside CI
+# ----------------------------------------------------------------------------
+
+# Each run is a target of its own, so make -j3 runs three at once. A run that
+# fails is recorded with its log, and the target fails once all have run.
+CROSSINGS        := signoff/crossings/torvel_crossings.toml
+CROSSING_CORNERS := ss_cold_3v6 ff_hot_3v0 ff_rc_high ss_rc_low ss_hot ff_cold \
+                    sf_cold sf_hot fs_cold fs_hot
+CROSSING_BENCHES := codes compliance loop
+CROSSING_RUNS    := $(foreach corner,$(CROSSING_CORNERS),$(foreach bench,$(CROSSING_BENCHES),$(BUILD)/crossings/$(bench)_$(corner).log))
+
+crossings: $(CROSSING_RUNS)
+	cat $^ > $(BUILD)/crossings.txt
+	! grep -l '^FAILED' $^
+
+# compliance is held at VDDH 3.0 V, as its row is
+$(BUILD)/crossings/%.log: rtl
+	mkdir -p $(@D)
+	bench=$$(echo $* | cut -d_ -f1); corner=$$(echo $* | cut -d_ -f2-); \
+	at=$$([ $$bench = compliance ] && echo "--at vdd=3.0"); \
+	{ signoff sim $(CROSSINGS) $$bench --corner $$corner $$at --out $(BUILD)/crossings/$* \
+	  || echo "FAILED signoff sim $$bench --corner $$corner $$at"; } > $@ 2>&1
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off
