@@ -177,9 +177,12 @@ xvbnd     VBN      VBN      VSS      VSS      sky130_fd_pr__nfet_g5v0d10v5 w=2  
 * ----------------------------------------------------------------------------
 
 * threshold comparison
+* SENSE holds about 150 fF, mostly xcstart, against a unit current, so it lags
+* a fast VDDL ramp. At 14 mV/us each threshold moves out by 15 mV to 20 mV,
+* and the hysteresis seen is about 80 mV.
 xdet      SENSE    VDDL     VSS      VSS      sky130_fd_pr__nfet_g5v0d10v5 w=2     l=20   ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 1.86 uA at about 1.45 V, near zero TC
 xload     SENSE    VBP      VDDH     VDDH     sky130_fd_pr__pfet_g5v0d10v5 w=2     l=8    ad=0.58 as=0.58 pd=4.58 ps=4.58  $ one unit
-xhyst     HYST     VBP      VDDH     VDDH     sky130_fd_pr__pfet_g5v0d10v5 w=0.42  l=20   ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ about 0.2 unit, 40 mV of hysteresis
+xhyst     HYST     VBP      VDDH     VDDH     sky130_fd_pr__pfet_g5v0d10v5 w=0.42  l=20   ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ 37 mV to 52 mV of hysteresis on a slow ramp
 xhysts    SENSE    TRIP_B   HYST     VDDH     sky130_fd_pr__pfet_g5v0d10v5 w=0.42  l=0.5  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * power-up start
