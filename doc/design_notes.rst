@@ -26,7 +26,47 @@ shared its charge with VBP when EN rose. VBP rose by 0.32 V and VBN fell by
 
 The first hysteresis load, a PMOS of W = 0.42 um and L = 8 um, gave 91 mV,
 because a narrow PMOS carries more current than its width ratio suggests. It
-is now L = 20 um, which gives 36 mV to 48 mV.
+is now L = 20 um. In the stage, on a VDDL ramp of 1.4 mV/us, SAFE trips and
+releases at the voltages below (a transient bench of the stage with static
+controls, run while designing on commits 7fd475e and f46ba51, whose detectors
+are the same, and not kept).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Trip, falling VDDL
+     - Release, rising VDDL
+     - Hysteresis
+   * - tt
+     - 1.450 V
+     - 1.495 V
+     - 45 mV
+   * - ss_cold
+     - 1.457 V
+     - 1.494 V
+     - 37 mV
+   * - ff_hot
+     - 1.446 V
+     - 1.498 V
+     - 52 mV
+   * - ss, 85 C, VDDH 3.0 V
+     - 1.510 V
+     - 1.555 V
+     - 45 mV
+   * - ff, -20 C, VDDH 3.6 V
+     - 1.399 V
+     - 1.442 V
+     - 43 mV
+
+SENSE holds about 150 fF, mostly the start capacitor, and is driven by one
+unit current, so it lags a faster ramp. At 14 mV/us each threshold moves out by
+15 mV to 20 mV, and the stage shows 80 mV of hysteresis at tt (1.435 V and
+1.515 V), 75 mV at ss and 85 C (1.497 V and 1.572 V), and 83 mV at ff and
+-20 C (1.381 V and 1.464 V). This lag accounts for the 85 mV to 100 mV that
+the review of the stage found. The dac6 comment gives both figures. Every
+falling trip, on either ramp, lies between 1.35 V and 1.55 V, and the highest
+release, 1.572 V, is below 1.62 V.
 
 1.3 Temperature drift of the SAFE trip point
 --------------------------------------------
@@ -37,6 +77,86 @@ zero-temperature-coefficient point. Falling trips span 1.400 V (ff, -20 C) to
 1.510 V (ss, 85 C), inside the window of 1.35 V to 1.55 V. A device biased low
 enough to follow the threshold over temperature spread the trip over 0.19 V,
 which does not fit the window, so the drift is kept.
+
+1.4 Width of the pin resistor
+-----------------------------
+
+The pin resistor was res_high_po at w = 1 um and l = 2 um (1.013 kOhm at tt),
+but the kit characterises its high-resistance poly at 0.35, 0.69, 1.41, 2.85
+and 5.73 um only. It is now w = 0.69 um and l = 1.06 um, which gives
+1.012 kOhm at tt. The codes bench at tt (no mismatch, commit f46ba51) reads
+1.17305 mA in each polarity, 1 nA above the resistor of w = 1 um, with a DNL of
+0.0028 LSB and an INL of 0.0035 LSB as before.
+
+1.5 Supply rejection of the unit gate line
+------------------------------------------
+
+The unit gate line reached VBP only through the weak enable gate of note 1.1,
+some hundreds of kOhm at the end of its settling. Above a few hundred kHz the line
+followed its own capacitance instead, about 2 pF of gate to source (VDDH)
+against 80 fF of wire to ground, and that share let VDDH ripple into the
+units. A ripple of 1 V on VDDH moved the line by 4.7% of it at 1 MHz and by
+1.4% at 100 kHz.
+
+A MIM from the line to VDDH helps only above the pole of the weak gate, and
+slows the enable in proportion. With 1.8 pF added, the supply rejection at
+1 MHz improved from 158 uA/V to 95 uA/V and at 100 kHz from 47 uA/V to
+45 uA/V, while the turn-on grew from 3.7 us to 6.8 us and the VBP step from
+71 mV to 87 mV (tt). The line is instead joined to VBP by a strong gate once
+the weak gate has settled it. A long PMOS biased from VBP charges 0.5 pF
+while EN is high, and after 3.1 us to 4.1 us an inverter closes a transmission gate of
+W = 4 um, L = 0.5 um in series with a second one driven by EN and EN_B. At
+that moment the line is within 0.03 mV to 2 mV of VBP, so the strong gate
+adds no step. The series half opens with EN, before the pull-up of the line
+conducts, and the turn-off moves VBP by less than 3 mV.
+
+The supply rejection bench (load current per volt of VDDH ripple, full scale
+into 1 kOhm) gives the figures below, before on commit 7fd475e and after on
+commit f46ba51.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 1 kHz
+     - 100 kHz
+     - 1 MHz
+   * - tt, before
+     - 9.0 uA/V
+     - 47.4 uA/V
+     - 157.6 uA/V
+   * - tt, after
+     - 9.0 uA/V
+     - 12.3 uA/V
+     - 80.0 uA/V
+   * - ss_cold, before
+     - 10.2 uA/V
+     - 47.6 uA/V
+     - 167.9 uA/V
+   * - ss_cold, after
+     - 10.2 uA/V
+     - 13.1 uA/V
+     - 79.8 uA/V
+   * - ff_hot, before
+     - 8.1 uA/V
+     - 41.8 uA/V
+     - 145.9 uA/V
+   * - ff_hot, after
+     - 8.1 uA/V
+     - 11.5 uA/V
+     - 78.3 uA/V
+
+A ripple of 100 mV at 1 MHz now moves the load current by about 16 uA peak
+to peak (0.86 LSB). The rest comes mostly from VBP itself, which the
+reference diode (about 13 kOhm) holds against some 0.2 pF to ground, so it
+follows VDDH within 1.6% at 1 MHz. Another 7.2 pF of MIM from VBP to VDDH
+would bring 1 MHz to 66 uA/V, and 16 pF to 53 uA/V. Neither was added.
+
+The enable keeps the behaviour of note 1.1. In a transient bench of the stage
+(dummy leg on, code 63, run while designing and not kept), VBP steps by
+57 mV to 86 mV, and the dummy-leg current is within 0.1 LSB of its final
+value 3.2 us to 4.2 us after DAC_EN, at tt, ss_cold, ff_hot, and at ss and 85 C
+and ff and -20 C. ARM leaves 16 us.
 
 2. Sink (rgc_sink)
 ==================
@@ -118,6 +238,95 @@ cascode loop stays closed, but the overlap counted in current is -5.6 ns to
 -7 ns there, against 13 ns to 32 ns at the switch gates. The pulse bench runs
 at full scale only, so no bench of the stage covers this case yet.
 
+3.4 Current spike at the first phase onset
+------------------------------------------
+
+Both electrodes floated near 0 V through ARM (37 mV at tt in a short copy of
+the pulse bench, width 10 and gap 2, run while designing). When TOP_B closed
+at the cathodic onset, ELB rose to VDDH and ELA's capacitance charged through the
+load. The load current first reversed to +0.15 mA and then reached -1.53 mA,
+31% past full scale, for under a nanosecond. At code 1 the same spike was
+1.36 mA and left 1.1 pC beyond the final current, most of the net charge of
+that pulse.
+
+A top switch now holds both electrodes near VDDH from ARM to SECOND, so at
+each onset only a bottom switch closes, and the electrode that swings down
+discharges into the sink instead of adding to the load current. The tops are
+used as below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - State
+     - Top switch on (cathodic first)
+   * - ARM
+     - TOP_A, the second phase's
+   * - FIRST, GAP
+     - TOP_B
+   * - SECOND
+     - TOP_A
+   * - TAIL, DISCHARGE, IDLE
+     - none
+
+The two tops are never on in one state, because a real electrode would
+discharge through them. No state turns on a top and a bottom of one leg.
+The sequence differs in two places from the simpler one that keeps the first
+phase's top on from ARM and the second's through TAIL, which the short copy
+of the pulse bench showed to cost the following at tt. At SECOND the first top stays on for the hold time of
+its driver (note 3.1) while the bottom switch closes, so the second phase
+alone started about 20 ns late and the net charge grew by 16 pC at full
+scale. With ARM on the second phase's top, both onsets hand one top to the
+other and start equally late. A top that opens as DISCHARGE begins kicks the
+floating electrode, and 49 uA crossed the load for about a nanosecond 2 us
+after the last edge, beyond 1 LSB, so the fourth settling time read 2 us. No
+top is on in TAIL, and the electrodes float there as in the earlier sequence.
+
+The pulse bench at tt gives the figures below (first phase, then second).
+Before is the earlier sequencer and blocks of commit 9a1ffc6 with the bench of
+commit 6d4ec41. After is ``make pulse-codes`` on commit cc226c5.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - peak_ma
+     - edge_charge_pc
+     - net_charge_pct
+   * - 1, before
+     - 1.362, 0.228
+     - +1.08, -0.12
+     - 0.082
+   * - 1, after
+     - 0.132, 0.132
+     - -0.520, -0.520
+     - 0.0029
+   * - 32, before
+     - 1.435, 0.596
+     - -9.85, -11.16
+     - 0.0025
+   * - 32, after
+     - 0.596, 0.596
+     - -19.44, -19.45
+     - 0.00025
+   * - 63, before
+     - 1.530, 1.174
+     - -20.75, -22.14
+     - 0.0013
+   * - 63, after
+     - 1.174, 1.174
+     - -38.26, -38.25
+     - 0.00021
+
+No onset overshoots now, and both phases of a pulse have the same figures.
+The edge charge is more negative because each phase starts about 20 ns later,
+which takes about 17 pC (0.015%) from each phase at full scale. The phase charge at
+full scale is 117.29 nC against 117.31 nC, and settling is 32.9 ns to 37.2 ns
+against 33.2 ns to 35.0 ns. The peak of 0.13 mA left at code 1 lasts under a
+nanosecond, from the gate of the closing top driving the floating electrode.
+The top that closes at the start of ARM moves 0.04 pC through the load
+(0.31 mA for about a nanosecond) while the discharge switch opens, 16 us
+before the first phase.
+
 4. Level shifter (lvlshift)
 ===========================
 
@@ -170,3 +379,116 @@ once the kit's "hs" behaviour of ngspice is turned off, but the stage still
 does not, because the level-shifter latches flip between points. The sweep is
 kept as one DC analysis with a check of every latch at every point. The
 mismatch rows run 90 sweeps, so they take most of the CI time.
+
+6.3 Pair margin of a drawn sink
+-------------------------------
+
+The loop bench read pair_margin_v from the operating point of the pair
+devices themselves (@m...[vds] and [vdsat]). Extraction renames the devices
+of a drawn sink, so such a line voids the run. The bench now holds two copies
+of the pair device (W = 60 um, L = 4 um, n-well at VDDH) outside the stage,
+whose source, gate and drain copy tail, xsense or ref, and vcg or mirror
+through ideal voltage sources. Each copy carries the current of the device
+it copies, and the figure is still the smaller vds less vdsat of the two
+sides. Against the old reading, in a copy of the bench that printed both
+(run while designing on the blocks of commit f46ba51), the two agree to better
+than 1 nV at tt, ss_cold and ff_hot, where the figure reads as below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code 1
+     - Code 8
+     - Code 63
+   * - tt
+     - 0.469 V
+     - 0.402 V
+     - 0.325 V
+   * - ss_cold
+     - 0.441 V
+     - 0.385 V
+     - 0.319 V
+   * - ff_hot
+     - 0.504 V
+     - 0.412 V
+     - 0.320 V
+
+
+7. Crossings
+============
+
+7.1 First look on the schematic
+-------------------------------
+
+The crossing corners are set in ``signoff/crossings/torvel_crossings.toml``,
+which CI does not run, and ``make crossings`` runs the codes bench (no
+mismatch), the compliance bench (VDDH 3.0 V, as its row) and the loop bench
+at each of them into ``build/crossings.txt``. On commit cc226c5 the loop bench
+was run at every crossing corner, and the codes and compliance benches at the
+four skews. The loop figures are below (smallest pair margin, at code 63,
+and the range of phase margin over codes 1, 8 and 63).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Pair margin
+     - Phase margin
+     - Unity gain
+   * - ss, -20 C, VDDH 3.6 V
+     - 0.425 V
+     - 72.5 deg to 82.6 deg
+     - 7.1 MHz to 7.3 MHz
+   * - ff, 85 C, VDDH 3.0 V, VDDL 1.62 V
+     - 0.215 V
+     - 75.4 deg to 82.2 deg
+     - 6.0 MHz to 6.5 MHz
+   * - ff, 85 C, res and cap high
+     - 0.320 V
+     - 76.4 deg to 82.7 deg
+     - 5.6 MHz to 6.0 MHz
+   * - ss, -20 C, res and cap low
+     - 0.319 V
+     - 71.1 deg to 82.1 deg
+     - 7.5 MHz to 7.7 MHz
+   * - ss, 85 C
+     - 0.204 V
+     - 73.6 deg to 82.6 deg
+     - 5.7 MHz to 6.1 MHz
+   * - ff, -20 C
+     - 0.431 V
+     - 72.9 deg to 82.3 deg
+     - 7.5 MHz to 7.7 MHz
+   * - sf, -20 C, VDDH 3.0 V
+     - 0.457 V
+     - 73.9 deg to 82.6 deg
+     - 7.3 MHz to 7.4 MHz
+   * - sf, 85 C, VDDH 3.0 V
+     - 0.345 V
+     - 77.5 deg to 82.2 deg
+     - 5.8 MHz to 6.3 MHz
+   * - fs, -20 C, VDDH 3.0 V
+     - 0.188 V
+     - 72.1 deg to 82.5 deg
+     - 7.3 MHz to 7.4 MHz
+   * - fs, 85 C, VDDH 3.0 V
+     - 0.075 V
+     - 71.2 deg to 83.5 deg
+     - 5.9 MHz to 6.2 MHz
+
+At the skews the full-scale current is 1.1675 mA to 1.1728 mA, the largest
+DNL 0.0032 LSB and INL 0.0075 LSB, and the compliance change is at most
+0.0015% with SNK at 0.811 V to 0.844 V. No row is missed and the pair stays
+saturated everywhere, so no size was changed.
+
+The pair margin is thinnest at fs, 85 C and VDDH 3.0 V. There the NMOS
+threshold is high and the PMOS threshold low, and the margin is about the
+pair's source-gate voltage (1.385 V) less the cascode's gate-source voltage
+(1.079 V) and the pair's vdsat (0.231 V). The rout bench there reads
+18.8 MOhm, against 235.6 MOhm at tt. Doubling the width of the cascodes
+(M3 and M4) raises the margin there to 0.109 V and rout to 48.4 MOhm (tt
+384 MOhm), but their gate capacitance brings the unity gain down to 3.7 MHz.
+Halving their length gives 0.150 V, but rout falls to 57.9 MOhm at tt, below
+the stretch row. Both variants were run while designing, in copies of the
+loop and rout benches on commit cc226c5, and neither was taken.

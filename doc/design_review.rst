@@ -150,3 +150,54 @@ The second reading found the three cases below.
        pulse. A trig that is still high on the return to IDLE starts nothing.
      - ``rtl/stim_seq.sv``; ``tests/test_trig.py`` holds trig high for 1 ms
        and expects one pulse, and fails on a sequencer that waits for a level.
+
+4. Findings of the review of the stage at typical
+=================================================
+
+The review of the whole stage at typical found the cases below. Only those
+mended here are listed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 9 27 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - V2
+     - Both electrodes float near 0 V through ARM, so when the first top
+       switch closes ELA's capacitance charges through the load: 1.53 mA
+       (31% past full scale) at code 63, and 1.36 mA with 1.1 pC of charge
+       beyond the final current at code 1.
+     - serious
+     - A top switch holds both electrodes near VDDH from ARM to SECOND, so
+       only a bottom switch swings an electrode at each onset (design note
+       3.4).
+     - Pulse bench figures peak_ma and edge_charge_pc, with their
+       known-answer tests in ``tests/test_measure.py``; ``make pulse-codes``
+       at codes 1, 32 and 63.
+   * - V4
+     - The pin resistor of dac6 was res_high_po at w = 1 um, a width the kit
+       does not characterise.
+     - minor
+     - w = 0.69 um, l = 1.06 um, with the same resistance (design note 1.4).
+     - Codes bench at tt.
+   * - V5
+     - 100 mV of VDDH ripple at 1 MHz moves the full-scale load current by
+       32 uA peak to peak, because the unit gate line reaches VBP only
+       through the weak enable gate.
+     - serious
+     - A strong gate joins the line to VBP once the weak gate has settled it
+       (design note 1.5).
+     - ``benches/psrr.sp`` at tt, ss_cold and ff_hot.
+   * - V6
+     - SAFE showed 85 mV to 100 mV of hysteresis in the stage, where dac6 and
+       design note 1.2 said about 40 mV.
+     - minor
+     - No change to the circuit. The figure is 37 mV to 52 mV on a slow
+       ramp, and the sense node's lag adds to it on fast ramps. The comment
+       and the note now say both (design note 1.2).
+     - Stage bench with slow and fast VDDL ramps, run while designing. The
+       supply-sequence bench prints both thresholds: not yet built.
