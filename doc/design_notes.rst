@@ -321,7 +321,10 @@ No onset overshoots now, and both phases of a pulse have the same figures.
 The edge charge is more negative because each phase starts about 20 ns later,
 which takes about 17 pC (0.015%) from each phase at full scale. The phase charge at
 full scale is 117.29 nC against 117.31 nC, and settling is 32.9 ns to 37.2 ns
-against 33.2 ns to 35.0 ns. The peak of 0.13 mA left at code 1 lasts under a
+against 33.2 ns to 35.0 ns. At ss_cold and ff_hot (pulse bench, commit
+0494de4) the peak equals the final current (1.169 mA and 1.179 mA), the phase
+charge is 116.81 nC and 117.71 nC, the net charge 0.00019% and 0.00024%, and
+settling at most 41.1 ns and 35.8 ns. The peak of 0.13 mA left at code 1 lasts under a
 nanosecond, from the gate of the closing top driving the floating electrode.
 The top that closes at the start of ARM moves 0.04 pC through the load
 (0.31 mA for about a nanosecond) while the discharge switch opens, 16 us
