@@ -69,8 +69,9 @@ CROSSING_CORNERS := ss_cold_3v6 ff_hot_3v0 ff_rc_high ss_rc_low ss_hot ff_cold \
                     sf_cold sf_hot fs_cold fs_hot
 CROSSING_BENCHES := codes compliance loop
 CROSSING_RUNS    := $(foreach corner,$(CROSSING_CORNERS),$(foreach bench,$(CROSSING_BENCHES),$(BUILD)/crossings/$(bench)_$(corner).log))
+CROSSING_PULSES  := $(foreach corner,tt_3v0 ss_cold_3v0 ff_hot_3v0,$(BUILD)/crossings/pulse1k8_$(corner).log)
 
-crossings: $(CROSSING_RUNS)
+crossings: $(CROSSING_RUNS) $(CROSSING_PULSES)
 	cat $^ > $(BUILD)/crossings.txt
 	! grep -l '^FAILED' $^
 
@@ -81,6 +82,12 @@ $(BUILD)/crossings/%.log: rtl
 	at=$$([ $$bench = compliance ] && echo "--at vdd=3.0"); \
 	{ signoff sim $(CROSSINGS) $$bench --corner $$corner --samples 0 $$at --out $(BUILD)/crossings/$* \
 	  || echo "FAILED signoff sim $$bench --corner $$corner $$at"; } > $@ 2>&1
+
+# full-scale pulse into 1.8 kOhm at VDDH 3.0 V, where SNK steps most at a handover
+$(BUILD)/crossings/pulse1k8_%.log: rtl
+	mkdir -p $(@D)
+	{ signoff sim $(CROSSINGS) pulse --corner $* --at rl=1800 --out $(BUILD)/crossings/pulse1k8_$* \
+	  || echo "FAILED signoff sim pulse --corner $* --at rl=1800"; } > $@ 2>&1
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off

@@ -5,7 +5,9 @@
 * ----------------------------------------------------------------------------
 
 .include stage.inc
-rload ela elb 1k
+.param rl=1k
+.csparam rl={rl}
+rload ela elb {rl}
 
 * ----------------------------------------------------------------------------
 * Clock, reset and trigger
@@ -59,7 +61,7 @@ adac [q_d5 q_d4 q_d3 q_d2 q_d1 q_d0 q_dac_en q_top_a q_top_b q_bot_a q_bot_b
 .control
 save v(ela) v(elb) i(vddh) i(vddl) v(clk) v(c_bot_a) v(c_bot_b) v(xdut.snk) v(c_dummy) v(c_dis)
 tran 2n 270u 0 20n
-let load = (v(ela) - v(elb)) / 1000
+let load = (v(ela) - v(elb)) / rl
 let supply = -i(vddh) - i(vddl)
 wrdata pulse.dat load supply v(clk) v(c_bot_a) v(c_bot_b)
 wrdata pulse_plot.dat load v(xdut.snk) v(c_dummy) v(c_dis)
