@@ -12,6 +12,11 @@ rload ela elb 1k
 * Sweep
 * ----------------------------------------------------------------------------
 
+* Once the DAC carries current, no point converges from the point before, so
+* every point falls back to gmin stepping. The plain Newton attempt that opens
+* each fallback never converges here either, and is skipped.
+.option noopiter
+
 * The load current is taken from ELA to ELB, so the cathodic current is
 * negative there and is printed with its sign turned.
 .control
