@@ -160,13 +160,128 @@ or a first result was gone after the next operating point. Loops now use
 foreach over a word list, and a result that a later analysis needs is read
 from its own plot by name.
 
-6.2 Cost of the DC code sweep
------------------------------
+6.2 Cost of the code sweep and the pulse
+----------------------------------------
 
-A code sweep was planned at about 20 s a corner. In the whole stage every
-point of the DC sweep falls back to dynamic gmin stepping, and one sweep took
-100 s to 140 s at tt in single runs of the codes bench (signoff sim). The sink alone converges from the previous point
-once the kit's "hs" behaviour of ngspice is turned off, but the stage still
-does not, because the level-shifter latches flip between points. The sweep is
-kept as one DC analysis with a check of every latch at every point. The
-mismatch rows run 90 sweeps, so they take most of the CI time.
+The time of a run follows the number of Newton iterations. One iteration of
+the whole stage costs about 4.5 ms, three quarters of it in the evaluation of
+the devices, and the co-simulation of the sequencer adds less than a tenth.
+Two causes made the code sweep and the pulse cost most of the sign-off.
+
+In the kit's compatibility mode of ngspice (ngbehavior hsa, which the
+sign-off sets), no point of a DC sweep converges from the point before while
+the sink carries current. A sweep of identical points at code 1 falls back to
+dynamic gmin stepping at every point, and so does one at code 0 with 18.6 uA
+forced into IOUT, while the same sweep with the sink idle converges in a few
+iterations. Without the hs mode a point converges again after a fallback,
+and about half of the latch flips converge directly, but every load of the
+deck takes 10 s longer and devices sized on a bin edge get the other bin.
+Moving every W and L above the minimum 0.1% off the bin edges, either way,
+does not help, so the bins are not the cause, and the cause is not known.
+Each fallback spends 50 iterations from the point before, 100 on a plain
+Newton attempt and about 350 on gmin stepping, and neither the order of the
+codes nor a higher iteration limit avoids it. The codes bench now sets
+noopiter, which skips the plain attempt.
+
+The pulse bench drew its 1 MHz clock from an analog pulse source. Its four
+breakpoints a cycle each restart the time step at a fraction of a nanosecond,
+and about 15 steps follow before the step has grown back, so a quiet cycle
+took 70 time points. The clock is now a digital d_source, whose edges the
+control section writes into clock.txt before the run. It clocks the sequencer
+directly and reaches the clk node through a dac_bridge like the other
+controls, which leaves 9 time points in a quiet cycle. The relative tolerance
+of the pulse is 1e-3 and its step limit 1 us.
+
+The runs that located the cost are listed below. Each was one ngspice run of
+the deck that signoff sim wrote for commit 9a1ffc6 at tt, changed as stated.
+The figures are CPU seconds on the shared 8-core machine, where the same run
+varied by up to 60% with the load of other work.
+
+==========================================================  ========  ==========================================
+Run                                                         CPU s     Outcome
+==========================================================  ========  ==========================================
+Code sweep as committed                                     160       63 of 64 points fall back, 32,081 iterations
+Codes in Gray order                                         159       63 fall back
+itl2 = 500                                                  330       63 fall back, none converges in 500
+Two points a code                                           315       125 of 127 fall back
+Without the hs mode                                         131       29 fall back, each load 10 s longer
+Without nodesets                                            134       62 fall back
+noopiter                                                    119       64 fall back, 26,081 iterations
+Pulse as committed, 270 us                                  416       21,877 time points
+Step limit 1 us                                             258       11,593 time points
+Step limit 1 us, first 40 us, clock edges of 100 ns         63        against 68 with 2 ns edges
+Clock inside the Icarus wrapper, 270 us                     200       void: the shim reports time reversal
+d_osc clock, 270 us, reltol 1e-3                            94        edges move by up to 24 ns
+d_source clock, 270 us                                      148       5,785 time points
+d_source clock, 270 us, reltol 1e-3                         94        3,899 time points
+==========================================================  ========  ==========================================
+
+A clock inside the Icarus wrapper runs ahead to its next edge, and when
+ngspice then rejects a step the Icarus shim reports a time reversal, which
+voids the run. The clock of d_osc follows the sum of the analog steps, so its
+period moved between 976 ns and 1024 ns.
+
+The settings were compared on the same design, commit 9a1ffc6 as it was
+against commit ac9ac45, which holds the new codes and pulse decks. Each run
+was one bench at one corner by ``signoff sim --samples 0 -j 1``, and the
+codes bench also ran with ``--samples 3`` at tt. The CPU seconds of each
+command are given below.
+
+============================================  ===========  ===========
+Bench and corner                              9a1ffc6      ac9ac45
+============================================  ===========  ===========
+codes, tt                                     170          129
+codes, ss_cold                                241          168
+codes, ff_hot                                 135          87
+codes, tt and 3 samples (4 runs)              776          537
+pulse, tt                                     422          106
+pulse, ss_cold                                425          97
+pulse, ff_hot                                 403          97
+compliance, rout, loop, 21 runs               280          296
+============================================  ===========  ===========
+
+The decks of compliance, rout and loop did not change, and their 21 runs (tt,
+ss_cold and ff_hot, at -20 C and 85 C where a row asks) print the same
+figures to every digit. The figures of the two benches that changed are given
+below, old and new. Every one lies within 1% of its old value or 0.5% of its
+limit, and settling within 5 ns.
+
+=========================  =========  ===================  ===================
+Figure                     Corner     9a1ffc6              ac9ac45
+=========================  =========  ===================  ===================
+ifs_ma, both polarities    tt         1.17305              1.17305
+ifs_ma, both polarities    ss_cold    1.16823              1.16823
+ifs_ma, both polarities    ff_hot     1.17729              1.17729
+dnl_lsb                    tt         0.00275681           0.00275681
+dnl_lsb                    ss_cold    0.00270806           0.00270806
+dnl_lsb                    ff_hot     0.00284487           0.00284487
+inl_lsb                    tt         0.00347708           0.00347708
+inl_lsb                    ss_cold    0.00355885           0.00355885
+inl_lsb                    ff_hot     0.0035022            0.0035022
+ifs_ma, samples 1, 2, 3    tt         1.17345, 1.1798,     1.17345, 1.1798,
+                                      1.17863              1.17863
+dnl_lsb, samples 1, 2, 3   tt         0.0507257,           0.0507257,
+                                      0.0417153,           0.0417153,
+                                      0.0418935            0.0418935
+phase_charge_nc            tt         117.306, 117.305     117.306, 117.305
+phase_charge_nc            ss_cold    116.824, 116.823     116.824, 116.823
+phase_charge_nc            ff_hot     117.730, 117.728     117.730, 117.728
+net_charge_pct             tt         0.00128972           0.00128635
+net_charge_pct             ss_cold    0.000855429          0.000857605
+net_charge_pct             ff_hot     0.00129841           0.00129051
+settle_ns, 4 edges         tt         33.2 to 35.0         31.2 to 33.1
+settle_ns, 4 edges         ss_cold    37.6 to 39.0         35.7 to 37.2
+settle_ns, 4 edges         ff_hot     30.7 to 33.3         28.8 to 31.4
+overhead_ua                tt         176.924              176.924
+overhead_ua                ss_cold    176.323              176.323
+overhead_ua                ff_hot     177.473              177.473
+=========================  =========  ===================  ===================
+
+Settling reads about 1.9 ns shorter, because clk now leaves the sequencer's
+own clock through the same bridge as the controls. Before, the analog clock
+crossed VDDL/2 in the middle of its 2 ns edge and reached the sequencer 1 ns
+later through the adc_bridge.
+
+The code sweep remains the largest cost by far. The whole sign-off runs it 93
+times, and the planted fault 3 times more, at about 130 s a run against about
+100 s for a pulse.
