@@ -14,8 +14,9 @@ rload ela elb 1k
 * The 1 MHz clock is digital and reaches the sequencer without an analog edge.
 * An analog clock source puts four breakpoints into every cycle, and each of
 * them restarts the time step, which took most of the time of a run. The
-* control section writes the edges into clock.txt before the run. clk carries
-* the clock through a bridge like the other controls, for the measurement.
+* control section writes 300 cycles into clock.txt, past the end of the run.
+* clk carries the clock through a bridge like the other controls, for the
+* measurement.
 aclock [s_clk] clock_source
 aclkout [s_clk] [clk] dac_out
 .model clock_source d_source(input_file="clock.txt")
