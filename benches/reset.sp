@@ -4,33 +4,39 @@
 * Stage and electrode
 * ----------------------------------------------------------------------------
 
-* The electrode is 1 kOhm in series with 400 nF. A full-scale cathodic phase
-* of 100 us leaves about 0.29 V on the capacitor before the reset.
+* The electrode is 1 kOhm in series with 400 nF. It starts charged to the
+* 0.29 V that a full-scale cathodic phase of 100 us leaves on it, so the
+* bench runs a phase of one cycle in place of a whole one. The discharge
+* switch takes about 2% of that charge in IDLE, before ARM opens it.
 .include stage.inc
 rload ela electrode 1k
 cload electrode elb 400n
+.ic v(electrode)=0 v(elb)=0.295
 
 * ----------------------------------------------------------------------------
 * Clock, reset and trigger
 * ----------------------------------------------------------------------------
 
-* The clock stops after 160 cycles, once the sequencer is held in reset, so
-* the 3 ms of decay run without clock breakpoints.
+* The 1 MHz clock is digital, as in the pulse bench. The control section
+* writes 60 cycles into clock.txt, so the clock stops once the sequencer is
+* held in reset and the 3 ms of decay run without clock events.
+aclock [s_clk] clock_source
+.model clock_source d_source(input_file="clock.txt")
+
 vhi   hi    0 {vddl}
-vclk  clk   0 pulse(0 {vddl} 0.5u 2n 2n 498n 1u 160)
-vrstn rst_n 0 pwl(0 0 2u 0 2.002u {vddl} 143u {vddl} 143.002u 0)
+vrstn rst_n 0 pwl(0 0 2u 0 2.002u {vddl} 44u {vddl} 44.002u 0)
 vtrig trig  0 pwl(0 0 5u 0 5.002u {vddl} 7u {vddl} 7.002u 0)
 
 * ----------------------------------------------------------------------------
 * Sequencer
 * ----------------------------------------------------------------------------
 
-* amp 63, width 100, gap 40, so the reset falls in the middle of GAP
-aadc [clk rst_n trig
+* amp 63, width 1, gap 40, so the reset falls in the middle of GAP
+aadc [rst_n trig
 +     hi hi hi hi hi hi
-+     0 hi hi 0 0 hi 0 0
++     0 0 0 0 0 0 0 hi
 +     0 0 hi 0 hi 0 0 0]
-+    [s_clk s_rst_n s_trig s_a5 s_a4 s_a3 s_a2 s_a1 s_a0
++    [s_rst_n s_trig s_a5 s_a4 s_a3 s_a2 s_a1 s_a0
 +     s_w7 s_w6 s_w5 s_w4 s_w3 s_w2 s_w1 s_w0
 +     s_g7 s_g6 s_g5 s_g4 s_g3 s_g2 s_g1 s_g0] adc_in
 aseq [s_clk s_rst_n s_trig s_a5 s_a4 s_a3 s_a2 s_a1 s_a0
@@ -54,21 +60,31 @@ adac [q_d5 q_d4 q_d3 q_d2 q_d1 q_d0 q_dac_en q_top_a q_top_b q_bot_a q_bot_b
 * The decay is read 0.5 ms and 1.5 ms after the reset for its time
 * constant, and 3 ms after it for what is left.
 .control
+echo "0 0s" > clock.txt
+let cycle = 0
+repeat 60
+  let rise = 0.5e-6 + cycle * 1e-6
+  let fall = rise + 0.5e-6
+  echo "$&rise 1s" >> clock.txt
+  echo "$&fall 0s" >> clock.txt
+  let cycle = cycle + 1
+end
+
 save v(electrode) v(elb) v(c_dummy) v(c_dis) v(hi)
-tran 100n 3.2m 0 1u
+tran 100n 3.1m 0 10u
 let cell = v(elb) - v(electrode)
 
 * The reset must fall in GAP: dummy leg on, discharge switch open
-meas tran gap_dummy find v(c_dummy) at=142u
-meas tran gap_dis find v(c_dis) at=142u
+meas tran gap_dummy find v(c_dummy) at=43u
+meas tran gap_dis find v(c_dis) at=43u
 if gap_dummy lt 0.5 * v(hi)[0] or gap_dis gt 0.5 * v(hi)[0]
   echo Error: the reset does not fall in GAP
 end
 
-meas tran electrode_v find cell at=143u
-meas tran early find cell at=643u
-meas tran late find cell at=1643u
-meas tran left find cell at=3143u
+meas tran electrode_v find cell at=44u
+meas tran early find cell at=544u
+meas tran late find cell at=1544u
+meas tran left find cell at=3044u
 let tau_us = 1e3 / ln(early / late)
 let residual_mv = 1e3 * abs(left)
 print electrode_v tau_us residual_mv

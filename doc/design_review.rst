@@ -50,22 +50,27 @@ The findings of the first review of the plan are summarised below.
      - serious
      - The pair's n-well is tied to VDDH. The loop bench prints
        pair_margin_v.
-     - loop bench at every corner and both temperatures. Crossing run at the
-       sf skew with VDDH at 3.0 V: not yet built.
+     - loop bench at every corner and both temperatures; crossing runs at
+       the sf and fs skews with VDDH at 3.0 V (``make crossings``, design
+       note 8).
    * - R4
      - With VDDL lost during a phase, or VDDH up before VDDL, the latches hold
        or take a random state and 1.17 mA flows through the electrode as DC.
      - serious
      - A VDDL detector in dac6 raises SAFE, which resets every level shifter,
        turns the DAC off and closes the discharge switch.
-     - Supply-sequence bench: not yet built.
+     - ``benches/supply.sp`` at every corner: VDDH up with VDDL at 0 V, VDDL
+       lost in a phase, and a slow VDDL ramp through the trip (rows
+       supply_safe_current and supply_off_time).
    * - R5
      - A reset in the middle of a phase left up to 70 nC on the electrode,
        because DIS was low in reset and IDLE.
      - serious
      - DIS is high in reset and IDLE, and the discharge switch opens at ARM.
-     - ``rtl/stim_seq.sv`` (reset value of dis). Sequencer bench with reset
-       in each phase, and a 400 nF electrode bench: not yet built.
+     - ``rtl/stim_seq.sv`` (reset value of dis). ``benches/reset.sp`` at
+       every corner, a reset in GAP with a 1 kOhm and 400 nF electrode (row
+       reset_residue). Sequencer bench with reset in each phase: not yet
+       built.
    * - R6
      - A four-unit reference diode, or one built with m, takes most of the
        random share of row (1).
@@ -131,8 +136,8 @@ The second reading found the three cases below.
      - Block testbenches of dac6 and lvlshift at tt, ss_cold, ff_hot and the
        two temperature crossings, run while designing and not kept in the
        project: SAFE rises at 1.400 V to 1.510 V of falling VDDL, and every
-       shifter switches at 1.30 V. Slow VDDL ramps during a phase, in the
-       supply-sequence bench: not yet built.
+       shifter switches at 1.30 V. ``benches/supply.sp`` ramps VDDL slowly
+       through the trip during a phase at every corner (row supply_trip).
    * - S2
      - The extracted core is never held to the whole-stage rows, so a
        resistance in the drawn sink can cost several percent of full scale
@@ -141,7 +146,8 @@ The second reading found the three cases below.
      - Once drawn, the codes, compliance and pulse benches run on stim_core
        with the extracted hbridge, lvlshift and rgc_sink in place, at every
        corner, against the same limits.
-     - Not yet built (layout).
+     - ``signoff/torvel.toml`` gives the three drawn blocks their layout,
+       so every bench of the stage runs them extracted at every corner.
    * - S3
      - A trig still high when a pulse ends started a second pulse, because
        IDLE waited for a level.
@@ -199,5 +205,5 @@ mended here are listed.
      - No change to the circuit. The figure is 37 mV to 52 mV on a slow
        ramp, and the sense node's lag adds to it on fast ramps. The comment
        and the note now say both (design note 1.2).
-     - Stage bench with slow and fast VDDL ramps, run while designing. The
-       supply-sequence bench prints both thresholds: not yet built.
+     - ``benches/supply.sp`` prints the trip and release of the slow ramp
+       (rows supply_trip and supply_release) and of the fast steps.
