@@ -67,7 +67,7 @@ $(BUILD)/pulse_codes/code%.log: rtl
 CROSSINGS        := signoff/crossings/torvel_crossings.toml
 CROSSING_CORNERS := ss_cold_3v6 ff_hot_3v0 ff_rc_high ss_rc_low ss_hot ff_cold \
                     sf_cold sf_hot fs_cold fs_hot
-CROSSING_BENCHES := codes compliance loop
+CROSSING_BENCHES := codes compliance rout loop
 CROSSING_RUNS    := $(foreach corner,$(CROSSING_CORNERS),$(foreach bench,$(CROSSING_BENCHES),$(BUILD)/crossings/$(bench)_$(corner).log))
 CROSSING_PULSES  := $(foreach corner,tt_3v0 ss_cold_3v0 ff_hot_3v0,$(BUILD)/crossings/pulse1k8_$(corner).log)
 
@@ -75,16 +75,16 @@ crossings: $(CROSSING_RUNS) $(CROSSING_PULSES)
 	cat $^ > $(BUILD)/crossings.txt
 	! grep -l '^FAILED' $^
 
-# compliance is held at VDDH 3.0 V, as its row is
-$(BUILD)/crossings/%.log: rtl
+# compliance and rout are held at VDDH 3.0 V, as their rows are
+$(BUILD)/crossings/%.log: $(BUILD)/rtl/stim_seq_cosim.vvp
 	mkdir -p $(@D)
 	bench=$$(echo $* | cut -d_ -f1); corner=$$(echo $* | cut -d_ -f2-); \
-	at=$$([ $$bench = compliance ] && echo "--at vdd=3.0"); \
+	at=$$(case $$bench in compliance|rout) echo "--at vdd=3.0";; esac); \
 	{ signoff sim $(CROSSINGS) $$bench --corner $$corner --samples 0 $$at --out $(BUILD)/crossings/$* \
 	  || echo "FAILED signoff sim $$bench --corner $$corner $$at"; } > $@ 2>&1
 
 # full-scale pulse into 1.8 kOhm at VDDH 3.0 V, where SNK steps most at a handover
-$(BUILD)/crossings/pulse1k8_%.log: rtl
+$(BUILD)/crossings/pulse1k8_%.log: $(BUILD)/rtl/stim_seq_cosim.vvp
 	mkdir -p $(@D)
 	{ signoff sim $(CROSSINGS) pulse --corner $* --at rl=1800 --out $(BUILD)/crossings/pulse1k8_$* \
 	  || echo "FAILED signoff sim pulse --corner $* --at rl=1800"; } > $@ 2>&1
