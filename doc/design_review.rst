@@ -160,8 +160,7 @@ The second reading found the three cases below.
 4. Findings of the review of the stage at typical
 =================================================
 
-The review of the whole stage at typical found the cases below. Only those
-mended here are listed.
+The review of the whole stage at typical found the cases below.
 
 .. list-table::
    :header-rows: 1
@@ -184,6 +183,14 @@ mended here are listed.
      - Pulse bench figures peak_ma and edge_charge_pc, with their
        known-answer tests in ``tests/test_measure.py``; ``make pulse-codes``
        at codes 1, 32 and 63.
+   * - V3
+     - Into 1.8 kOhm at VDDH 3.0 V, SNK steps by 0.6 V to 0.9 V at each
+       handover, and no bench ran a pulse there.
+     - minor
+     - None needed. The pulse into 1.8 kOhm at VDDH 3.0 V settles within
+       79 ns and leaves a net charge under 0.001% (design note 8.2).
+     - Crossing runs, ``make crossings`` (pulse at tt, ss_cold and ff with
+       85 C and VDDL 1.62 V).
    * - V4
      - The pin resistor of dac6 was res_high_po at w = 1 um, a width the kit
        does not characterise.
