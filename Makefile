@@ -13,14 +13,19 @@ BUILD      := build
 all: rtl layout
 
 # ----------------------------------------------------------------------------
-# Sequencer for d_cosim
+# Sequencer for d_cosim, and alone for the reset bench
 # ----------------------------------------------------------------------------
 
-rtl: $(BUILD)/rtl/stim_seq_cosim.vvp
+rtl: $(BUILD)/rtl/stim_seq_cosim.vvp $(BUILD)/rtl/reset_seq.vvp
 
 $(BUILD)/rtl/stim_seq_cosim.vvp: $(RTL)
 	mkdir -p $(@D)
 	iverilog -g2012 -Wall -s stim_seq_cosim -o $@ $(RTL)
+
+# The sequencer alone, reset in GAP, whose outputs the reset bench replays
+$(BUILD)/rtl/reset_seq.vvp: rtl/stim_seq.sv benches/reset_seq.sv
+	mkdir -p $(@D)
+	iverilog -g2012 -Wall -s reset_seq -o $@ $^
 
 # ----------------------------------------------------------------------------
 # Drawn core: GDS of hbridge, lvlshift and rgc_sink, and their views in doc/

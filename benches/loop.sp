@@ -38,10 +38,13 @@ xrep_b  rep_drain_b  rep_gate_b  rep_tail  vddh  sky130_fd_pr__pfet_g5v0d10v5  w
 * Codes 1, 8 and 63
 * ----------------------------------------------------------------------------
 
+* The code is changed on its source, without reset: a reset loads the whole
+* netlist again, which takes longer than the operating point. The latches'
+* nodesets stay those of code 63, so each operating point is solved cold and
+* then checked for latches.
 .control
 foreach code 1 8 63
-  alterparam code = $code
-  reset
+  alter vcode dc = $code
   op
   .include latch_check.inc
   let pair_a = abs(@m.xrep_a.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xrep_a.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
