@@ -533,6 +533,93 @@ than 1 nV at tt, ss_cold and ff_hot, where the figure reads as below.
      - 0.320 V
 
 
+6.4 Cost of a run of the drawn stage
+------------------------------------
+
+A clean clone of commit cc61d9f, the first with the drawn core in every
+bench, took 339 CPU minutes in CI against the limit of 150 (the CI budget of
+the tool notes). The runs that located the cost are listed below. Each is one
+ngspice run, with one thread, of the deck that ``signoff sim`` wrote for
+commit cc61d9f at tt, changed as stated, on the shared 8-core machine while
+other runs shared it.
+
+Two costs add to every run. First, loading the deck: each g5v0d10v5 device
+of the kit expands into about 190 lines of its own model and mismatch
+parameters, so the 880 kit devices of the stage and its control buffers
+(175 in the extracted hbridge, 131 in rgc_sink, 28 in each of the 13 level
+shifters, 121 in dac6, 78 in the buffers) take about 25 s of CPU to load,
+28 ms a device. A ``reset`` after ``alterparam`` loads the deck again, and
+the codes bench did so twice, the loop bench three times. Second, the code
+sweep: every point of the DC sweep falls back to gmin stepping from a cold
+start, 300 iterations a point. A sweep of IREF or VDDH at a fixed code
+converges from the point before in about 9 iterations a point, so the
+fallback comes from the level-shifter latches that flip at each code, not
+from the sink.
+
+=====================================================  ======  ==============================================
+Run                                                    CPU s   Outcome
+=====================================================  ======  ==============================================
+Codes bench as committed (DC sweep, 3 loads)           169     19,072 iterations, 97 s of analysis
+16 codes, DC, as committed                             --      12 of 16 points fall back, 6,447 iterations
+16 codes, DC, itl2 = 200                               --      12 fall back, 11,412 iterations
+16 codes, DC, Gray order                               --      11 fall back, 6,101 iterations
+16 codes, DC, rshunt 1e12, or gmin 1e-10               --      12 and 13 fall back, 6,612 and 6,176 iterations
+16 codes, DC, gminfactor 100                           --      12 fall back, 5,949 iterations
+Codes as steps in time, trapezoidal, reltol 1e-4       --      about 300 time points a code edge
+Same, reltol 1e-3                                      --      78 time points an edge; code 1 18.71 uA after 2 us, DC 18.63 uA
+Gear, trtol 1000, chgtol 1e-12, 20 us a code, 8 codes  --      25 time points an edge, every code within 1e-7 of DC
+64 codes so, digital sources, chgtol 1e-12             109     13,478 iterations
+Same, chgtol 1e-11                                     97      10,894 iterations, within 1e-4 LSB of DC
+Same, chgtol 1e-13, or Gear of first order             199     27,444 and 24,820 iterations
+Same at ff_hot                                         218     26,551 iterations, 28 a time point
+16 codes at ff_hot, PWL sources in place of digital    --      2,252 iterations against 6,308
+64 codes, PWL, code 0 an operating point (committed)   65      8,947 iterations, 1,412 time points
+Same, 10 us a code                                     77      8,527 iterations, code 2 off by 0.0006 LSB
+Same, code edges of 10 ps or 100 ps                    83      9,693 and 9,690 iterations
+=====================================================  ======  ==============================================
+
+The rows marked -- were shorter runs, compared by their iterations. Raising
+trtol alone, or loosening vntol or abstol, changed no count, nor did chgtol
+1e-10 once the sources were PWL; slower code edges (5 ns to 1 us) cost more.
+The last three rows were runs of the committed deck at tt with nothing else
+on the machine.
+
+The codes bench now holds each code for 20 us in a transient. Each latch flips
+in time, and the second-order Gear method with a loose charge tolerance then
+grows its step to 20 us, which damps every mode of the stage, so the point read
+10 us after the edge is the DC solution to the tolerance of its Newton solve.
+The code and polarity are PWL sources that the control section fills in: the
+same run driven by XSPICE digital sources through dac_bridge took about three
+times as many Newton iterations at ff_hot. Code 1 is the run's starting
+operating point and code 0 an operating point of its own after the run,
+because the sink wakes from its starved state at code 0 too slowly for a step
+of 20 us (18.79 uA at 10 us and 18.60 uA at 20 us, against 18.63 uA). The loop
+bench changes the code on its source with ``alter`` in place of a reset, and
+solves each operating point cold, as before, with its latch check.
+
+RESULTS_V1
+
+6.5 Reset bench without co-simulation
+-------------------------------------
+
+In CI on commit cc61d9f the reset bench gave no value at ss_cold and ff_hot:
+ngspice rejected a time step that ended at a clock event of the sequencer,
+and the Icarus shim of d_cosim, which cannot go back in time, stopped the run
+with a time reversal at 23.5 us, the start of FIRST. ``irreversible=1`` on the
+d_cosim model did not help. No input of
+the sequencer depends on the stage, so the bench now runs stim_seq alone in
+Icarus first (``benches/reset_seq.sv``, built by ``make rtl``) and replays its
+outputs from a d_source through the same bridges as the pulse bench. The
+sequence is the same as in d_cosim: amp 63, width 100, gap 40, cathodic first,
+ARM at 7.5 us, FIRST at 23.5 us, GAP at 123.5 us and the reset at 143 us.
+With no clock event in the analog run, the bench runs the whole cathodic phase
+of 100 us in place of an electrode started from its charged state, and needs
+about 90 s of CPU a run. At tt (``signoff sim signoff/torvel.toml reset
+--corner tt`` on the working tree of commit 60dcfdf) it reads 0.2932 V on the
+electrode at the reset, a time constant of 414 us and 0.21 mV left 3 ms after
+the reset.
+
+
 7. Layout
 =========
 

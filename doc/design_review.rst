@@ -83,8 +83,10 @@ The findings of the first review of the plan are summarised below.
      - The CI budget counted one run per corner, where the locked rows need
        about 110.
      - serious
-     - The budget is runs times CPU time. The code sweep stays a DC analysis.
-     - Run time of the whole ``signoff run``, recorded in the README.
+     - The budget is runs times CPU time. Each code of the sweep is a DC
+       point, reached through a step in time (design note 6.4).
+     - CPU time of the whole ``.ci/run``, which it prints last, recorded in
+       the README.
    * - R8
      - A gap of zero hands FIRST straight to SECOND, and the make-before-break
        overlap turns all four bridge switches on.
@@ -171,6 +173,17 @@ The review of the whole stage at typical found the cases below.
      - Severity
      - Fix
      - Test or run
+   * - V1
+     - A clean clone of 9a1ffc6 signed off in 1,331 s on 8 cores, with 93
+       code sweeps of about 99 s (every DC point fell back to gmin stepping)
+       and pulses of 1,277 s. With the drawn core, CI on cc61d9f took 339 CPU
+       minutes against 150.
+     - serious
+     - The pulse's clock is digital, at reltol 1e-3 (design note 6.2). Each
+       code is a DC point reached by a step in time with the Gear method, no
+       bench loads its deck twice, and the reset bench replays the sequencer
+       run in Icarus (design notes 6.4 and 6.5).
+     - ``.ci/run`` prints its CPU time last; CI_CPU_ROW
    * - V2
      - Both electrodes float near 0 V through ARM, so when the first top
        switch closes ELA's capacitance charges through the load: 1.53 mA
