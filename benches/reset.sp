@@ -36,9 +36,11 @@ vhi hi 0 {vddl}
 * The decay is read 0.5 ms and 1.5 ms after the reset for its time
 * constant, and 3 ms after it for what is left.
 .control
-shell vvp -n $ROOT/build/rtl/reset_seq.vvp > sequence.log
-echo root $ROOT
+* The sequencer's own run prints into the run's log, an error too
+shell vvp -n $ROOT/build/rtl/reset_seq.vvp
 
+* Between the sequencer's edges only the stage's own settling moves, so a
+* step limit of 5 us suffices
 save v(electrode) v(elb) v(c_dummy) v(c_dis) v(hi)
 tran 100n 3.2m 0 5u
 let cell = v(elb) - v(electrode)
