@@ -496,7 +496,7 @@ later through the adc_bridge.
 
 The code sweep remains the largest cost by far. The whole sign-off runs it 93
 times, and the planted fault 3 times more, at about 130 s a run against about
-100 s for a pulse.
+100 s for a pulse. Section 6.4 takes up the code sweep again with the drawn core.
 
 6.3 Pair margin of a drawn sink
 -------------------------------
@@ -597,7 +597,42 @@ of 20 us (18.79 uA at 10 us and 18.60 uA at 20 us, against 18.63 uA). The loop
 bench changes the code on its source with ``alter`` in place of a reset, and
 solves each operating point cold, as before, with its latch check.
 
-RESULTS_V1
+The old and new decks were compared on the same design: the codes bench of
+commit cc61d9f (DC sweep) against that of commit 77736e9, whose design is the
+same (only benches and notes differ). The old column comes from ``signoff
+sim --samples 0`` at each corner and ``--samples 3`` at tt on cc61d9f, the new
+one from the whole ``signoff run`` of 77736e9. Every figure lies within 1% of
+its old value or 0.5% of its limit; the largest change of any code's current
+at tt is 1.5e-5 LSB.
+
+=========================  =========  ============================  ============================
+Figure                     Corner     cc61d9f, DC sweep             77736e9, steps in time
+=========================  =========  ============================  ============================
+ifs_ma, both polarities    tt         1.17305                       1.17305
+ifs_ma, both polarities    ss_cold    1.16823                       1.16823
+ifs_ma, both polarities    ff_hot     1.17729                       1.17729
+dnl_lsb                    tt         0.0027568                     0.0027561
+dnl_lsb                    ss_cold    0.0027079                     0.0027078
+dnl_lsb                    ff_hot     0.0028451                     0.0028436
+inl_lsb                    tt         0.0034777                     0.0034775
+inl_lsb                    ss_cold    0.0035684                     0.0035683
+inl_lsb                    ff_hot     0.0034985                     0.0034984
+ifs_ma, samples 1, 2, 3    tt         1.18388, 1.17493, 1.18327     1.18388, 1.17493, 1.18327
+dnl_lsb, samples 1, 2, 3   tt         0.117865, 0.136127, 0.062810  0.117866, 0.136127, 0.062810
+=========================  =========  ============================  ============================
+
+The new codes deck takes 73 s of CPU alone on the machine, against 169 s for
+the old one, and the loop bench loads its deck once in place of four times.
+The same deck run four and eight at once took 80 s and 90 s each, so eight
+runs at once cost a quarter more CPU than one alone; ``.ci/run`` runs four.
+The whole ``signoff run`` of the four configurations of commit 77736e9 took
+200 CPU minutes with eight runs at once (1,707 s on 8 cores), against 275
+for commit cc61d9f with five at once. The code sweeps remain most of it: 93
+runs of 75 s to 147 s each with eight at once, 168 minutes in all, against 29
+minutes for the 28 runs of the stage's other benches.
+The whole ``.ci/run`` is thus still above 150 CPU minutes, and ``ci_time``
+stays in ``signoff/pending`` with this record as its third attempt (the
+first two are in section 6.2 and the DC rows above).
 
 6.5 Reset bench without co-simulation
 -------------------------------------

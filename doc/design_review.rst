@@ -183,7 +183,9 @@ The review of the whole stage at typical found the cases below.
        code is a DC point reached by a step in time with the Gear method, no
        bench loads its deck twice, and the reset bench replays the sequencer
        run in Icarus (design notes 6.4 and 6.5).
-     - ``.ci/run`` prints its CPU time last; CI_CPU_ROW
+     - ``.ci/run`` prints its CPU time last. The whole ``signoff run`` of
+       commit 77736e9 took 200 CPU minutes on 8 cores (README, Results),
+       still above 150, so ``ci_time`` stays in ``signoff/pending``.
    * - V2
      - Both electrodes float near 0 V through ARM, so when the first top
        switch closes ELA's capacitance charges through the load: 1.53 mA
