@@ -539,9 +539,9 @@ than 1 nV at tt, ss_cold and ff_hot, where the figure reads as below.
 A clean clone of commit cc61d9f, the first with the drawn core in every
 bench, took 339 CPU minutes in CI against the limit of 150 (the CI budget of
 the tool notes). The runs that located the cost are listed below. Each is one
-ngspice run, with one thread, of the deck that ``signoff sim`` wrote for
-commit cc61d9f at tt, changed as stated, on the shared 8-core machine while
-other runs shared it.
+ngspice run of the deck that ``signoff sim`` wrote for commit cc61d9f at tt,
+changed as stated, on the shared 8-core machine while other runs shared it.
+The CPU seconds given are of runs with one thread.
 
 Two costs add to every run. First, loading the deck: each g5v0d10v5 device
 of the kit expands into about 190 lines of its own model and mismatch
@@ -581,8 +581,8 @@ Same, code edges of 10 ps or 100 ps                    83      9,693 and 9,690 i
 The rows marked -- were shorter runs, compared by their iterations. Raising
 trtol alone, or loosening vntol or abstol, changed no count, nor did chgtol
 1e-10 once the sources were PWL; slower code edges (5 ns to 1 us) cost more.
-The last three rows were runs of the committed deck at tt with nothing else
-on the machine.
+The last three rows are the committed deck at tt, the first of them alone on
+the machine and the other two four at once.
 
 The codes bench now holds each code for 20 us in a transient. Each latch flips
 in time, and the second-order Gear method with a loose charge tolerance then
@@ -621,8 +621,8 @@ ifs_ma, samples 1, 2, 3    tt         1.18388, 1.17493, 1.18327     1.18388, 1.1
 dnl_lsb, samples 1, 2, 3   tt         0.117865, 0.136127, 0.062810  0.117866, 0.136127, 0.062810
 =========================  =========  ============================  ============================
 
-The new codes deck takes 73 s of CPU alone on the machine, against 169 s for
-the old one, and the loop bench loads its deck once in place of four times.
+The new codes deck took 65 s and 73 s of CPU in two runs alone on the
+machine, against 169 s for the old one, and the loop bench loads its deck once in place of four times.
 The same deck run four and eight at once took 80 s and 90 s each, so eight
 runs at once cost a quarter more CPU than one alone; ``.ci/run`` runs four.
 The whole ``signoff run`` of the four configurations of commit 77736e9 took
@@ -641,18 +641,18 @@ In CI on commit cc61d9f the reset bench gave no value at ss_cold and ff_hot:
 ngspice rejected a time step that ended at a clock event of the sequencer,
 and the Icarus shim of d_cosim, which cannot go back in time, stopped the run
 with a time reversal at 23.5 us, the start of FIRST. ``irreversible=1`` on the
-d_cosim model did not help. No input of
-the sequencer depends on the stage, so the bench now runs stim_seq alone in
+d_cosim model did not help. No input of the sequencer depends on the stage,
+so the bench now runs stim_seq alone in
 Icarus first (``benches/reset_seq.sv``, built by ``make rtl``) and replays its
 outputs from a d_source through the same bridges as the pulse bench. The
 sequence is the same as in d_cosim: amp 63, width 100, gap 40, cathodic first,
 ARM at 7.5 us, FIRST at 23.5 us, GAP at 123.5 us and the reset at 143 us.
 With no clock event in the analog run, the bench runs the whole cathodic phase
-of 100 us in place of an electrode started from its charged state, and needs
-about 90 s of CPU a run. At tt (``signoff sim signoff/torvel.toml reset
---corner tt`` on the working tree of commit 60dcfdf) it reads 0.2932 V on the
-electrode at the reset, a time constant of 414 us and 0.21 mV left 3 ms after
-the reset.
+of 100 us in place of an electrode started from its charged state, and took
+106 s to 137 s a run in the whole sign-off of commit 77736e9, eight runs at
+once. That run reads 0.292 V to 0.294 V on the electrode at the reset, a time
+constant of 411 us to 414 us, and 0.20 mV to 0.21 mV left 3 ms after the
+reset, at the three corners.
 
 
 7. Layout
