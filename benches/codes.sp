@@ -4,9 +4,17 @@
 * Stage, controls and electrode
 * ----------------------------------------------------------------------------
 
-.include stage.inc
+* The controls reach the stage as ideal levels, without the control buffers
+* of the other benches: each code is read as a DC point, where a buffer's
+* output is its rail, and the 78 devices of the buffers would add a tenth to
+* the cost of every run (design notes, CI cost).
+.include supplies.inc
+.include dut.inc
 .param code=1 cathodic=1
 .include controls.inc
+vw_dac_en b_dac_en c_dac_en 0
+vw_dummy  b_dummy  c_dummy  0
+vw_dis    b_dis    c_dis    0
 rload ela elb 1k
 
 * ----------------------------------------------------------------------------
@@ -28,16 +36,16 @@ vu_top_a u_top_a 0 pwl(0 0 1 0)
 vu_top_b u_top_b 0 pwl(0 1 1 1)
 vu_bot_a u_bot_a 0 pwl(0 1 1 1)
 vu_bot_b u_bot_b 0 pwl(0 0 1 0)
-ec_d0    c_d0    0 u_d0    0 {vddl}
-ec_d1    c_d1    0 u_d1    0 {vddl}
-ec_d2    c_d2    0 u_d2    0 {vddl}
-ec_d3    c_d3    0 u_d3    0 {vddl}
-ec_d4    c_d4    0 u_d4    0 {vddl}
-ec_d5    c_d5    0 u_d5    0 {vddl}
-ec_top_a c_top_a 0 u_top_a 0 {vddl}
-ec_top_b c_top_b 0 u_top_b 0 {vddl}
-ec_bot_a c_bot_a 0 u_bot_a 0 {vddl}
-ec_bot_b c_bot_b 0 u_bot_b 0 {vddl}
+ec_d0    b_d0    0 u_d0    0 {vddl}
+ec_d1    b_d1    0 u_d1    0 {vddl}
+ec_d2    b_d2    0 u_d2    0 {vddl}
+ec_d3    b_d3    0 u_d3    0 {vddl}
+ec_d4    b_d4    0 u_d4    0 {vddl}
+ec_d5    b_d5    0 u_d5    0 {vddl}
+ec_top_a b_top_a 0 u_top_a 0 {vddl}
+ec_top_b b_top_b 0 u_top_b 0 {vddl}
+ec_bot_a b_bot_a 0 u_bot_a 0 {vddl}
+ec_bot_b b_bot_b 0 u_bot_b 0 {vddl}
 
 * ----------------------------------------------------------------------------
 * Run

@@ -2,8 +2,6 @@
 * core.inc  control buffers and the stage, without supplies
 * ----------------------------------------------------------------------------
 
-.include ../spice/stim_core.spice
-
 * Control buffers on VDDL, as the sequencer's own outputs would be
 xbuf_d0     c_d0     0 0 vddl vddl b_d0     sky130_fd_sc_hd__buf_2
 xbuf_d1     c_d1     0 0 vddl vddl b_d1     sky130_fd_sc_hd__buf_2
@@ -19,6 +17,4 @@ xbuf_bot_b  c_bot_b  0 0 vddl vddl b_bot_b  sky130_fd_sc_hd__buf_2
 xbuf_dummy  c_dummy  0 0 vddl vddl b_dummy  sky130_fd_sc_hd__buf_2
 xbuf_dis    c_dis    0 0 vddl vddl b_dis    sky130_fd_sc_hd__buf_2
 
-* Stage
-xdut vddh vddl 0 iref ela elb b_d0 b_d1 b_d2 b_d3 b_d4 b_d5 b_dac_en
-+    b_top_a b_top_b b_bot_a b_bot_b b_dummy b_dis stim_core
+.include dut.inc
