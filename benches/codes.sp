@@ -6,8 +6,8 @@
 
 * The controls reach the stage as ideal levels, without the control buffers
 * of the other benches: each code is read as a DC point, where a buffer's
-* output is its rail, and the 78 devices of the buffers would add a tenth to
-* the cost of every run (design notes, CI cost).
+* output is its rail, and the 78 devices of the buffers cost an eighth of
+* every run (design notes, CI cost).
 .include supplies.inc
 .include dut.inc
 .param code=1 cathodic=1

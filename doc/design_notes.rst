@@ -576,13 +576,18 @@ Same at ff_hot                                         218     26,551 iterations
 64 codes, PWL, code 0 an operating point (committed)   65      8,947 iterations, 1,412 time points
 Same, 10 us a code                                     77      8,527 iterations, code 2 off by 0.0006 LSB
 Same, code edges of 10 ps or 100 ps                    83      9,693 and 9,690 iterations
+Committed deck, and without control buffers            94, 82  every code within 7e-6 LSB of the other
 =====================================================  ======  ==============================================
 
 The rows marked -- were shorter runs, compared by their iterations. Raising
 trtol alone, or loosening vntol or abstol, changed no count, nor did chgtol
 1e-10 once the sources were PWL; slower code edges (5 ns to 1 us) cost more.
-The last three rows are the committed deck at tt, the first of them alone on
-the machine and the other two four at once.
+The last four rows are the committed deck at tt, the first of them alone on
+the machine, the next two four at once, and the last pair side by side while
+four runs of CI shared the machine. The codes bench now drives the stage's
+controls as ideal levels: each code is read as a DC point, where a control
+buffer's output is its rail, and the 78 devices of the 13 buffers cost an
+eighth of each run. The other benches keep the buffers.
 
 The codes bench now holds each code for 20 us in a transient. Each latch flips
 in time, and the second-order Gear method with a loose charge tolerance then
