@@ -635,9 +635,25 @@ The whole ``signoff run`` of the four configurations of commit 77736e9 took
 for commit cc61d9f with five at once. The code sweeps remain most of it: 93
 runs of 75 s to 147 s each with eight at once, 168 minutes in all, against 29
 minutes for the 28 runs of the stage's other benches.
-The whole ``.ci/run`` is thus still above 150 CPU minutes, and ``ci_time``
-stays in ``signoff/pending`` with this record as its third attempt (the
-first two are in section 6.2 and the DC rows above).
+The codes bench then lost its control buffers (the last rows of the table
+above). Their 78 devices took mismatch draws before the stage's devices, so
+the codes bench's samples are new draws since: at nominal every code moved by
+under 7e-6 LSB, while the worst sample of row (6) is now 0.168 LSB (ss_cold
+sample 23) against 0.151 LSB before (ss_cold sample 12), and row (1) with
+mismatch spans 1.1571 mA to 1.1881 mA against 1.1519 mA to 1.1914 mA. The
+other benches keep the buffers, whose instances now come before the stage's
+in the netlist; their figures moved in the fourth digit at most (supply
+current while SAFE is high 0.43 uA against 0.46 uA at ss_cold).
+
+The whole ``.ci/run`` on a clean clone of commit d111795, with four runs at
+once, took 184.6 CPU minutes (2,839 s for the stage's sign-off on 8 cores).
+It is still above 150, and ``ci_time`` stays in ``signoff/pending`` with this
+record as its third attempt (the first two are in section 6.2 and the DC rows
+above). Of it, the 93 code sweeps of the rows took 147 minutes, 58 s to 134 s
+a run (95 s on average) with four runs at once, a fifth of it in loading the
+deck; fewer devices in the drawn blocks (the
+bridge's 10 um fingers, the level shifter's folded output devices) is the
+next place to look.
 
 6.5 Reset bench without co-simulation
 -------------------------------------

@@ -61,10 +61,11 @@ pulse, and settings are taken at its start.
 
 ## 3. Results
 
-The figures below come from one whole `signoff run` of the four
-configurations on commit 77736e9, on 2026-12-21: 1,707 s on 8 cores and 200
-CPU minutes, with hbridge, lvlshift and rgc_sink extracted from their layout
-in every bench and dac6, discharge and the control buffers simulated from
+The figures below come from one run of `.ci/run` on a clean clone of commit
+d111795, on 2026-12-21, with an empty HOME: its `signoff run` of the stage took
+2,839 s on 8 cores with four runs at once, and the whole `.ci/run` took 184.6
+CPU minutes. hbridge, lvlshift and rgc_sink are extracted from their layout
+in every bench; dac6, discharge and the control buffers are simulated from
 their schematics. Each worst value names the corner where it was found. The
 stage's run ended SIGNOFF OPEN, because the rows of the model, the
 sequencer's own benches and the flow are not built yet and stand in
@@ -73,21 +74,21 @@ sequencer's own benches and the flow are not built yet and stand in
 | Row | Figure | Limit | Worst | Where | Status |
 |---|---|---|---|---|---|
 | (1) fs_current | full scale into 1 kOhm, each polarity | 1.1115 to 1.2285 mA | 1.1682 to 1.1773 mA | ss_cold, ff_hot | met |
-| (1) fs_current_mismatch | same, 30 samples a corner | 1.1115 to 1.2285 mA | 1.1519 to 1.1914 mA | ff_hot sample 11 | met |
+| (1) fs_current_mismatch | same, 30 samples a corner | 1.1115 to 1.2285 mA | 1.1571 to 1.1881 mA | ff_hot sample 30 | met |
 | (2) compliance | full scale, 1.8 kOhm against 1 kOhm, VDDH 3.0 V | -2 to 2 % | -0.0005 % | ff_hot, 85 C | met |
 | (3) rout | output impedance, SNK at its row (2) voltage | at least 10 MOhm | 60.4 MOhm | ss_cold, 85 C | met |
 | (4) settling | within 1 LSB after each phase edge | at most 1000 ns | 57.4 ns | ss_cold | met |
 | (5) charge_balance | net charge of one pulse | at most 1 % | 0.0007 % | ss_cold | met |
-| (6) dnl | largest DNL, 30 samples a corner | at most 0.5 LSB | 0.151 LSB | ss_cold sample 12 | met |
+| (6) dnl | largest DNL, 30 samples a corner | at most 0.5 LSB | 0.168 LSB | ss_cold sample 23 | met |
 | (7) overhead | supply current beyond the load | at most 350 uA | 176.9 uA | tt | met |
 | stretch rout_stretch | output impedance at typical | at least 100 MOhm | 230.2 MOhm | tt | met |
 | stretch settling_stretch | settling | at most 300 ns | 57.4 ns | ss_cold | met |
 | function_typical | charge of each phase, from reset | 111.15 to 122.85 nC | 117.28 nC | tt | met |
 | function | charge of each phase, from reset | 111.15 to 122.85 nC | 116.80 to 117.71 nC | ss_cold, ff_hot | met |
 | cascode_loop | phase margin at codes 1, 8, 63 | at least 45 deg | 69.2 deg | ff_hot, -20 C | met |
-| supply_safe_current | load current while SAFE is high | at most 18.6 uA | 0.46 uA | ss_cold | met |
+| supply_safe_current | load current while SAFE is high | at most 18.6 uA | 0.43 uA | ss_cold | met |
 | supply_off_time | SAFE trip to load under 1 LSB | at most 10000 ns | 7.6 ns | ff_hot | met |
-| supply_trip | VDDL at which SAFE trips | 1.35 to 1.55 V | 1.4495 to 1.4587 V | ff_hot, ss_cold | met |
+| supply_trip | VDDL at which SAFE trips | 1.35 to 1.55 V | 1.4486 to 1.4585 V | ff_hot, ss_cold | met |
 | supply_release | VDDL at which SAFE releases | at most 1.62 V | 1.4942 V | ff_hot | met |
 | reset_residue | electrode 3 ms after a reset in GAP | at most 10 mV | 0.21 mV | tt | met |
 | sequencer_reset | unknown outputs after reset | 0 | not built | | pending |
@@ -106,8 +107,8 @@ amplifier's inputs swapped, in schematic and layout) fails fs_current, and
 that of the sink's own configuration (the pair's n-well tied to its tail in
 the layout) fails LVS, as they must.
 
-CI's own CPU time is printed last by `.ci/run`. It stays above the budget of
-150 CPU minutes, which `signoff/pending` records as `ci_time` (design notes
+The CPU time of `.ci/run`, which it prints last, stays above the budget of
+150 CPU minutes, and `signoff/pending` records it as `ci_time` (design notes
 section 6.4).
 
 ## 4. Drawn core
