@@ -180,12 +180,13 @@ The review of the whole stage at typical found the cases below.
        minutes against 150.
      - serious
      - The pulse's clock is digital, at reltol 1e-3 (design note 6.2). Each
-       code is a DC point reached by a step in time with the Gear method, no
-       bench loads its deck twice, and the reset bench replays the sequencer
-       run in Icarus (design notes 6.4 and 6.5).
-     - ``.ci/run`` prints its CPU time last. The whole ``signoff run`` of
-       commit 77736e9 took 200 CPU minutes on 8 cores (README, Results),
-       still above 150, so ``ci_time`` stays in ``signoff/pending``.
+       code is a DC point reached by a step in time with the Gear method,
+       without the control buffers; no bench loads its deck twice; the reset
+       bench replays the sequencer run in Icarus; CI runs four at once
+       (design notes 6.4 and 6.5).
+     - ``.ci/run`` prints its CPU time last: 184.6 CPU minutes on a clean
+       clone of commit d111795 (README, Results), still above 150, so
+       ``ci_time`` stays in ``signoff/pending``.
    * - V2
      - Both electrodes float near 0 V through ARM, so when the first top
        switch closes ELA's capacitance charges through the load: 1.53 mA
