@@ -66,7 +66,8 @@ d111795, on 2026-12-21, with an empty HOME: its `signoff run` of the stage took
 2,839 s on 8 cores with four runs at once, and the whole `.ci/run` took 184.6
 CPU minutes. hbridge, lvlshift and rgc_sink are extracted from their layout
 in every bench; dac6, discharge and the control buffers are simulated from
-their schematics. Each worst value names the corner where it was found. The
+their schematics, and the codes bench drives the stage's controls without
+the buffers (design notes section 6.4). Each worst value names the corner where it was found. The
 stage's run ended SIGNOFF OPEN, because the rows of the model, the
 sequencer's own benches and the flow are not built yet and stand in
 `signoff/pending`; the three drawn blocks' configurations ended SIGNOFF PASS.
@@ -96,7 +97,8 @@ sequencer's own benches and the flow are not built yet and stand in
 | model_agreement | model against transistors | at most 2 % | not built | | pending |
 | flow_setup, flow_hold, flow_routed | OpenROAD flow | slack at least 0, no violation | not built | | pending |
 
-The last five rows are the stage's own, not the specification's. The same run
+The five rows from supply_safe_current to reset_residue are the stage's own,
+not the specification's. The same run
 gives the figures below, which no row limits. The unity-gain frequency of the
 cascode loop is 5.05 MHz to 6.94 MHz, the pair margin of the auxiliary
 amplifier is at least 0.20 V (ss_cold, 85 C, code 63), and the INL is at most
