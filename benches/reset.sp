@@ -27,7 +27,6 @@ adac [q_d5 q_d4 q_d3 q_d2 q_d1 q_d0 q_dac_en q_top_a q_top_b q_bot_a q_bot_b
 +    [c_d5 c_d4 c_d3 c_d2 c_d1 c_d0 c_dac_en c_top_a c_top_b c_bot_a c_bot_b
 +     c_dummy c_dis busy] dac_out
 .model dac_out dac_bridge(out_low=0 out_high={vddl} t_rise=1n t_fall=1n)
-vhi hi 0 {vddl}
 
 * ----------------------------------------------------------------------------
 * Run
@@ -41,14 +40,14 @@ shell vvp -n $ROOT/build/rtl/reset_seq.vvp
 
 * Between the sequencer's edges only the stage's own settling moves, so a
 * step limit of 5 us suffices
-save v(electrode) v(elb) v(c_dummy) v(c_dis) v(hi)
+save v(electrode) v(elb) v(c_dummy) v(c_dis) v(vddl)
 tran 100n 3.2m 0 5u
 let cell = v(elb) - v(electrode)
 
 * The reset must fall in GAP: dummy leg on, discharge switch open
 meas tran gap_dummy find v(c_dummy) at=142u
 meas tran gap_dis find v(c_dis) at=142u
-if gap_dummy lt 0.5 * v(hi)[0] or gap_dis gt 0.5 * v(hi)[0]
+if gap_dummy lt 0.5 * v(vddl)[0] or gap_dis gt 0.5 * v(vddl)[0]
   echo Error: the reset does not fall in GAP
 end
 

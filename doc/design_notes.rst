@@ -595,7 +595,10 @@ grows its step to 20 us, which damps every mode of the stage, so the point read
 10 us after the edge is the DC solution to the tolerance of its Newton solve.
 The code and polarity are PWL sources that the control section fills in: the
 same run driven by XSPICE digital sources through dac_bridge took about three
-times as many Newton iterations at ff_hot. Code 1 is the run's starting
+times as many Newton iterations at ff_hot. A first cut named each source as
+``alter @$source[pwl]``: ngspice accepted the line but left the source as it
+was, so every step read code 0 and fs_current failed at once. The bench now
+writes ``alter vu_$name pwl = points``, which takes the substituted name. Code 1 is the run's starting
 operating point and code 0 an operating point of its own after the run,
 because the sink wakes from its starved state at code 0 too slowly for a step
 of 20 us (18.79 uA at 10 us and 18.60 uA at 20 us, against 18.63 uA). The loop
