@@ -645,12 +645,17 @@ under 7e-6 LSB, while the worst sample of row (6) is now 0.168 LSB (ss_cold
 sample 23) against 0.151 LSB before (ss_cold sample 12), and row (1) with
 mismatch spans 1.1571 mA to 1.1881 mA against 1.1519 mA to 1.1914 mA. The
 other benches keep the buffers, whose instances now come before the stage's
-in the netlist; their figures moved in the fourth digit at most (supply
-current while SAFE is high 0.43 uA against 0.46 uA at ss_cold).
+in the netlist. Their figures agree to the fourth digit between the runs of
+commits 77736e9, d111795 and 7bd34d4, but for the sub-microamp load current
+while SAFE is high (limit 18.6 uA), which read 0.46 uA at ss_cold in the runs
+of 77736e9 and 7bd34d4 and 0.43 uA in that of d111795, with the same supply
+deck.
 
 The whole ``.ci/run`` on a clean clone of commit d111795, with four runs at
-once, took 184.6 CPU minutes (2,839 s for the stage's sign-off on 8 cores).
-It is still above 150, and ``ci_time`` stays in ``signoff/pending`` with this
+once, took 184.6 CPU minutes (2,839 s for the stage's sign-off on 8 cores),
+and on one of commit 7bd34d4, which changes only the reset bench's reading
+of VDDL, 166.2 CPU minutes (2,567 s); the same work thus varies by a tenth
+from one run to the next. It is still above 150, and ``ci_time`` stays in ``signoff/pending`` with this
 record as its third attempt (the first two are in section 6.2 and the DC rows
 above). Of it, the 93 code sweeps of the rows took 147 minutes, 58 s to 134 s
 a run (95 s on average) with four runs at once, a fifth of it in loading the

@@ -184,8 +184,8 @@ The review of the whole stage at typical found the cases below.
        without the control buffers; no bench loads its deck twice; the reset
        bench replays the sequencer run in Icarus; CI runs four at once
        (design notes 6.4 and 6.5).
-     - ``.ci/run`` prints its CPU time last: 184.6 CPU minutes on a clean
-       clone of commit d111795 (README, Results), still above 150, so
+     - ``.ci/run`` prints its CPU time last: 166.2 CPU minutes on a clean
+       clone of commit 7bd34d4 (README, Results), still above 150, so
        ``ci_time`` stays in ``signoff/pending``.
    * - V2
      - Both electrodes float near 0 V through ARM, so when the first top

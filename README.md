@@ -62,8 +62,8 @@ pulse, and settings are taken at its start.
 ## 3. Results
 
 The figures below come from one run of `.ci/run` on a clean clone of commit
-d111795, on 2026-12-21, with an empty HOME: its `signoff run` of the stage took
-2,839 s on 8 cores with four runs at once, and the whole `.ci/run` took 184.6
+7bd34d4, on 2026-12-21, with an empty HOME: its `signoff run` of the stage took
+2,567 s on 8 cores with four runs at once, and the whole `.ci/run` took 166.2
 CPU minutes. hbridge, lvlshift and rgc_sink are extracted from their layout
 in every bench; dac6, discharge and the control buffers are simulated from
 their schematics, and the codes bench drives the stage's controls without
@@ -87,9 +87,9 @@ sequencer's own benches and the flow are not built yet and stand in
 | function_typical | charge of each phase, from reset | 111.15 to 122.85 nC | 117.28 nC | tt | met |
 | function | charge of each phase, from reset | 111.15 to 122.85 nC | 116.80 to 117.71 nC | ss_cold, ff_hot | met |
 | cascode_loop | phase margin at codes 1, 8, 63 | at least 45 deg | 69.2 deg | ff_hot, -20 C | met |
-| supply_safe_current | load current while SAFE is high | at most 18.6 uA | 0.43 uA | ss_cold | met |
+| supply_safe_current | load current while SAFE is high | at most 18.6 uA | 0.46 uA | ss_cold | met |
 | supply_off_time | SAFE trip to load under 1 LSB | at most 10000 ns | 7.6 ns | ff_hot | met |
-| supply_trip | VDDL at which SAFE trips | 1.35 to 1.55 V | 1.4486 to 1.4585 V | ff_hot, ss_cold | met |
+| supply_trip | VDDL at which SAFE trips | 1.35 to 1.55 V | 1.4495 to 1.4587 V | ff_hot, ss_cold | met |
 | supply_release | VDDL at which SAFE releases | at most 1.62 V | 1.4942 V | ff_hot | met |
 | reset_residue | electrode 3 ms after a reset in GAP | at most 10 mV | 0.21 mV | tt | met |
 | sequencer_reset | unknown outputs after reset | 0 | not built | | pending |
