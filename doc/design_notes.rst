@@ -658,10 +658,8 @@ of VDDL, 166.2 CPU minutes (2,567 s); the same work thus varies by a tenth
 from one run to the next. It is still above 150, and ``ci_time`` stays in ``signoff/pending`` with this
 record as its third attempt (the first two are in section 6.2 and the DC rows
 above). Of it, the 93 code sweeps of the rows took 147 minutes, 58 s to 134 s
-a run (95 s on average) with four runs at once, a fifth of it in loading the
-deck; fewer devices in the drawn blocks (the
-bridge's 10 um fingers, the level shifter's folded output devices) is the
-next place to look.
+a run (95 s on average) with four runs at once. Section 6.6 gives the
+fourth attempt.
 
 6.5 Reset bench without co-simulation
 -------------------------------------
@@ -683,8 +681,33 @@ once. That run reads 0.292 V to 0.294 V on the electrode at the reset, a time
 constant of 411 us to 414 us, and 0.20 mV to 0.21 mV left 3 ms after the
 reset, at the three corners.
 
+6.6 Linear solver
+-----------------
 
-7. Layout
+The estimate above that loading the deck took about 25 s of every run was
+wrong. ngspice's ``rusage all`` on the codes deck of commit e86232d at tt
+(``signoff sim``, then ngspice by hand in a copy of the run folder) gives
+0.7 s to read the netlist, 2.7 s to expand its subcircuits and parameters and
+1.2 s to parse it, and the first operating point takes 1.7 s more. The rest
+is the transient: 1,406 time points and 8,090 Newton iterations. With the
+default Sparse 1.3 solver, device evaluation took 60 s, factoring 19 s and
+solving 9 s of it, on the loaded machine.
+
+The stage's configuration now selects KLU (``[spice] options``). Run side by
+side on the same deck, the codes bench took 56 s of CPU with KLU against 79 s
+with Sparse 1.3, with 8,005 against 8,090 iterations, factoring in 3.8 s and
+solving in 1.1 s. Every figure of a run of ``signoff sim`` with KLU matched
+the whole run of commit 7bd34d4 to the printed digits or within the noise
+of the solve (below 1e-6 LSB in the codes, 2e-6 % in the compliance):
+codes at tt, ss_cold and ff_hot with samples 1 and 2 at ff_hot, compliance,
+rout, loop, pulse, supply and reset at tt. Device bypass (``bypass=1``)
+took a further 9% off the codes bench but moved its currents in the seventh
+digit, and was not taken.
+
+The number of time points is set by the step control, not by the circuit:
+each code edge takes 21 to 25 time points whether one bit changes or six, as
+the step doubles from the 1 ns edge up to 20 us. A Gray-code order of the
+codes would therefore not shorten the run.
 =========
 
 The core blocks hbridge, lvlshift and rgc_sink are drawn by
