@@ -549,7 +549,7 @@ parameters, so the 880 kit devices of the stage and its control buffers
 (175 in the extracted hbridge, 131 in rgc_sink, 28 in each of the 13 level
 shifters, 121 in dac6, 78 in the buffers) were estimated to take about 25 s
 of CPU to load, 28 ms a device (an estimate that section 6.6 corrects to
-about 6 s, the first operating point included). A ``reset`` after ``alterparam`` loads the deck again, and
+4 s to 6 s, the first operating point included). A ``reset`` after ``alterparam`` loads the deck again, and
 the codes bench did so twice, the loop bench three times. Second, the code
 sweep: every point of the DC sweep falls back to gmin stepping from a cold
 start, 300 iterations a point. A sweep of IREF or VDDH at a fixed code
