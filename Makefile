@@ -8,7 +8,7 @@ CONFIG     := signoff/torvel.toml
 RTL        := rtl/stim_seq.sv rtl/stim_seq_cosim.sv
 BUILD      := build
 
-.PHONY: all rtl layout views pulse pulse-codes crossings test signoff clean
+.PHONY: all rtl layout views pulse pulse-codes crossings curves test signoff clean
 
 all: rtl layout
 
@@ -93,6 +93,29 @@ $(BUILD)/crossings/pulse1k8_%.log: $(BUILD)/rtl/stim_seq_cosim.vvp
 	mkdir -p $(@D)
 	{ signoff sim $(CROSSINGS) pulse --corner $* --at rl=1800 --out $(BUILD)/crossings/pulse1k8_$* \
 	  || echo "FAILED signoff sim pulse --corner $* --at rl=1800"; } > $@ 2>&1
+
+# ----------------------------------------------------------------------------
+# Curves of the datasheet at typical, outside CI
+# ----------------------------------------------------------------------------
+
+# make -j2 curves runs two benches at once. Each run records the commit it
+# was made from, which its plot names; a run is kept until make clean.
+CURVES      := codes load zout loop psrr supply
+CURVE_PLOTS := $(foreach bench,$(CURVES),doc/curve_$(bench).png)
+
+curves: $(CURVE_PLOTS)
+
+.PRECIOUS: $(BUILD)/curves/%.log
+
+doc/curve_%.png: $(BUILD)/curves/%.log benches/curves.py
+	$(PYTHON) benches/curves.py $* $(BUILD)/curves/$* $@ --run "$$(head -n 1 $<)"
+
+$(BUILD)/curves/%.log: benches/%.sp | rtl layout
+	mkdir -p $(@D)
+	echo "tt, commit $$(git describe --always --dirty --abbrev=7)" > $@.part
+	signoff sim $(CONFIG) $* --corner tt --samples 0 --out $(BUILD)/curves/$* >> $@.part 2>&1 \
+	  || { tail -n 20 $@.part; exit 1; }
+	mv $@.part $@
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off

@@ -22,4 +22,5 @@ let load_ua = 1e6 * mag(v(ela) - v(elb)) / 1000
 meas ac psrr_1k_ua_per_v find load_ua at=1e3
 meas ac psrr_100k_ua_per_v find load_ua at=1e5
 meas ac psrr_1m_ua_per_v find load_ua at=1e6
+wrdata psrr.dat load_ua
 .endc
