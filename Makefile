@@ -8,7 +8,7 @@ CONFIG     := signoff/torvel.toml
 RTL        := rtl/stim_seq.sv rtl/stim_seq_cosim.sv
 BUILD      := build
 
-.PHONY: all rtl layout views pulse pulse-codes crossings curves test signoff clean
+.PHONY: all rtl layout views pulse pulse-codes crossings curves tables test signoff clean
 
 all: rtl layout
 
@@ -95,7 +95,7 @@ $(BUILD)/crossings/pulse1k8_%.log: $(BUILD)/rtl/stim_seq_cosim.vvp
 	  || echo "FAILED signoff sim pulse --corner $* --at rl=1800"; } > $@ 2>&1
 
 # ----------------------------------------------------------------------------
-# Curves of the datasheet at typical, outside CI
+# Curves and results tables of the datasheet, outside CI
 # ----------------------------------------------------------------------------
 
 # make -j2 curves runs two benches at once. Each run records the commit it
@@ -116,6 +116,14 @@ $(BUILD)/curves/%.log: benches/%.sp | rtl layout
 	signoff sim $(CONFIG) $* --corner tt --samples 0 --out $(BUILD)/curves/$* >> $@.part 2>&1 \
 	  || { tail -n 20 $@.part; exit 1; }
 	mv $@.part $@
+
+# The results tables of the datasheet and the README, from one run's values:
+# make tables VALUES=build/signoff/torvel/spec/values.csv RUN="..." COMMIT=...
+VALUES ?= $(BUILD)/signoff/torvel/spec/values.csv
+
+tables:
+	test -n "$(RUN)" && test -n "$(COMMIT)"
+	$(PYTHON) doc/tables.py $(VALUES) --run "$(RUN)" --commit $(COMMIT) --readme README.md
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off
