@@ -27,7 +27,7 @@ foreach supply 3.0 3.3
   op
   .include latch_check.inc
   ac dec 10 10 100meg
-  let zout = 1 / i(vprobe) - 1800
+  let zout = -1 / i(vprobe) - 1800
   let zout_real = real(zout)
   let zout_imag = imag(zout)
   meas ac rout_10hz_ohm find zout_real at=10
