@@ -21,6 +21,7 @@ vprobe probe elb dc 0 ac 1
 
 * The test source drives the path of electrode and stage in series, so the
 * stage's impedance is that of the path less 1.8 kOhm, as complex numbers.
+* i(vprobe) flows into the source's + node, so the path is -1/i(vprobe).
 .control
 foreach supply 3.0 3.3
   alter vddh dc = $supply
