@@ -286,8 +286,15 @@ def cells(line):
     return [row[key] for _, key in COLUMNS]
 
 
+def rst_escape(cell):
+    """Markup characters as text; a leading (1) would start a numbered list."""
+    cell = re.sub(r"([|*`\\])", r"\\\1", cell)
+    return re.sub(r"^(\(\d+\))", r"\\\1", cell)
+
+
 def rst_table(lines):
     rows = [[title for title, _ in COLUMNS]] + [cells(line) for line in lines]
+    rows = [[rst_escape(cell) for cell in row] for row in rows]
     text = [".. list-table::", "   :header-rows: 1", ""]
     for row in rows:
         text.append(f"   * - {row[0]}")

@@ -171,3 +171,17 @@ def test_a_readme_without_markers_fails(config, tmp_path):
     readme.write_text("# Stage\n")
     with pytest.raises(tables.TableError, match="0 pairs"):
         tables.rewrite_readme(readme, [], config, "command", "run", "commit")
+
+
+def test_bars_are_escaped_in_the_document(config):
+    lines = tables.summarise(config, tables.read_values(CASES / "values.csv"))
+    lines[0]["about"] = "largest |DNL| of the sweep"
+    text = tables.rst_document(lines, config, "command", "run", "commit")
+    assert "     - largest \\|DNL\\| of the sweep" in text
+
+
+def test_a_row_number_does_not_start_a_list(config):
+    lines = tables.summarise(config, tables.read_values(CASES / "values.csv"))
+    lines[0]["about"] = "(1) full-scale current"
+    text = tables.rst_document(lines, config, "command", "run", "commit")
+    assert "     - \\(1) full-scale current" in text
