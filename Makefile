@@ -98,10 +98,12 @@ $(BUILD)/crossings/pulse1k8_%.log: $(BUILD)/rtl/stim_seq_cosim.vvp
 # Curves and results tables of the datasheet, outside CI
 # ----------------------------------------------------------------------------
 
-# make -j2 curves runs two benches at once. Each run records the commit it
-# was made from, which its plot names; a run is kept until make clean.
-CURVES      := codes load zout loop psrr supply
-CURVE_PLOTS := $(foreach bench,$(CURVES),doc/curve_$(bench).png)
+# make -j2 curves runs two benches at once, each on one core. Each run records
+# the commit it was made from, which its plot names; a run is kept until make
+# clean. The loop row asks for -20 C and 85 C, so its curve is held at 27 C.
+CURVES        := codes load zout loop psrr supply
+CURVE_PLOTS   := $(foreach bench,$(CURVES),doc/curve_$(bench).png)
+CURVE_AT_loop := --at temp=27
 
 curves: $(CURVE_PLOTS)
 
@@ -113,7 +115,7 @@ doc/curve_%.png: $(BUILD)/curves/%.log benches/curves.py
 $(BUILD)/curves/%.log: benches/%.sp | rtl layout
 	mkdir -p $(@D)
 	echo "tt, commit $$(git describe --always --dirty --abbrev=7)" > $@.part
-	signoff sim $(CONFIG) $* --corner tt --samples 0 --out $(BUILD)/curves/$* >> $@.part 2>&1 \
+	signoff sim $(CONFIG) $* --corner tt --samples 0 $(CURVE_AT_$*) -j 1 --out $(BUILD)/curves/$* >> $@.part 2>&1 \
 	  || { tail -n 20 $@.part; exit 1; }
 	mv $@.part $@
 

@@ -1112,3 +1112,56 @@ because SNK must move further at each handover, and stays far inside the
 1 us of row (4) and the 300 ns of its stretch row. The peak exceeds the final
 current by about 1%, under 1 LSB.
 
+
+11. Datasheet curves
+====================
+
+11.1 No sweep in the rout bench
+-------------------------------
+
+The rout bench reads the output impedance at 10 Hz alone, so no curve could
+be written from it. A frequency sweep added to it would have cost every run
+of the rout row a second operating point, each of which falls back to gmin
+stepping. The curve comes instead from the zout bench, which has no row and
+holds the circuit of the rout bench at VDDH 3.0 V and 3.3 V, swept from
+10 Hz to 100 MHz.
+
+11.2 Sign of the probe current
+------------------------------
+
+ngspice counts the current of a voltage source positive into its + node, so
+the impedance of the path that vprobe drives is -1/i(vprobe). The rout bench
+takes the magnitude, in which the sign does not show. A version of the zout
+bench with +1/i(vprobe) was committed and replaced before its run ended. The
+plot script now refuses an impedance whose real part at the first frequency
+is not positive, so a reversed sign cannot reach a plot.
+
+11.3 Cost of the load sweep
+---------------------------
+
+Every point of the DC sweep of the load falls back to dynamic gmin stepping,
+as the points of the code sweep did (note 6.2). The load bench therefore sets
+noopiter as the codes bench does. Both runs below were made by ``signoff
+sim signoff/torvel.toml load --corner tt --samples 0`` with 30 points at each
+VDDH, on the shared machine: the first on the deck before noopiter, which was
+never committed, and the second by ``make curves`` on commit 0aac3b1.
+
+==========================  ========  ===================  ==================
+Run                         CPU s     load_limit_ohm       ifs_change_pct
+==========================  ========  ===================  ==================
+without noopiter            471       2309.6, 2567.8       -0.00034, -0.00026
+noopiter                    316       2309.6, 2567.8       -0.00043, -0.00026
+==========================  ========  ===================  ==================
+
+The change from 1 kOhm to 1.8 kOhm moves by 1e-6 of the current at VDDH
+3.0 V, within the relative tolerance of 1e-4 of every Newton solve.
+
+11.4 Kind of netlist in values.csv
+----------------------------------
+
+The values.csv of a run of this configuration (kind models) marks every value
+"schematic", although hbridge, lvlshift and rgc_sink are extracted in every
+bench. The results table of the datasheet therefore takes what each row
+simulates from the configuration: a bench of the stage is extracted when the
+configuration gives a drawn block a layout, the bench model is the model,
+seq and seq_reset are logic in Icarus, and flow is the routed sequencer.

@@ -1,0 +1,363 @@
+=====================================
+Torvel output stage: datasheet
+=====================================
+
+1. Description
+==============
+
+Torvel is the biphasic current output stage of an implantable hypoglossal
+nerve stimulator in SKY130. A 6-bit binary PMOS current-steering DAC (dac6)
+sets a reference of up to 117 uA, and an NMOS regulated-cascode sink
+(rgc_sink) mirrors it 1:10 into the electrodes, so the full scale is 1.17 mA
+and 1 LSB at the load is 18.6 uA. The sink's auxiliary amplifier is a
+single-stage differential pair with PMOS inputs. An H-bridge of 5 V switches
+(hbridge) steers the sink current through the electrode load in either
+direction. Between the two phases a dummy leg carries the sink current to
+VDDH, so the cascode loop never opens and the DAC never switches at a phase
+edge.
+
+Thirteen cross-coupled level shifters (lvlshift) bring the 1.8 V controls up
+to VDDH, and a passive-discharge switch (discharge) shorts the electrodes
+after each pulse. A SystemVerilog sequencer (stim_seq) runs the phases from a
+1 MHz clock. Every device is a g5v0d10v5 transistor or a kit resistor or
+capacitor, and nothing is trimmed.
+
+The signal path is shown below.
+
+::
+
+    IREF (29.8 uA drawn from the pin)
+      |
+    +-v------------+  IOUT   +----------------+  SNK   +-------------------+  ELA
+    | dac6         |-------->| rgc_sink       |<-------| hbridge           |------+
+    | 63 units     |         | 1:10 mirror    |        | 2 top PMOS        |      |
+    | dump branch  |--VBP--->| aux amp (PMOS  |        | 2 bottom NMOS     |   electrode
+    | SAFE detect  |         | input pair)    |        | dummy leg to VDDH |    load
+    +--------------+         +----------------+        +-------------------+      |
+       ^  ^   |VBN, SAFE (to every level shifter)         ^        discharge ----+  ELB
+       |  |                                               |        (ELA to ELB)
+    D[5:0] DAC_EN                      TOP_A TOP_B BOT_A BOT_B DUMMY       DIS
+       \___________ 13 level shifters (VDDL to VDDH) ________________________/
+                                       ^
+                          stim_seq (SystemVerilog, VDDL, 1 MHz clock)
+
+The DAC holds a VDDL detector that raises SAFE while VDDL is below its trip
+point, at power-up and whenever VDDL is lost. SAFE holds every level
+shifter's output low, turns the DAC off and closes the discharge switch, so
+no latch can keep a current flowing through the electrodes without the
+sequencer.
+
+2. Pins and operating conditions
+================================
+
+The pins of the stage (subcircuit stim_core) are listed below. Controls are
+active high.
+
+==========================  =========  =======================================================
+Pin                         Domain     Function
+==========================  =========  =======================================================
+VDDH                        supply     high supply of the DAC, sink, bridge and level shifters
+VDDL                        supply     logic supply of the controls and the level shifters
+VSS                         ground     the one ground and substrate tie of the stage
+IREF                        VDDH       reference current, drawn from the pin
+ELA, ELB                    VDDH       electrode terminals
+D0 to D5                    VDDL       code, D5 the most significant bit
+DAC_EN                      VDDL       unit sources on
+TOP_A, TOP_B                VDDL       top PMOS switch from VDDH to ELA or ELB
+BOT_A, BOT_B                VDDL       bottom NMOS switch from ELA or ELB to SNK
+DUMMY                       VDDL       dummy leg from VDDH to SNK
+DIS                         VDDL       discharge switch between ELA and ELB
+==========================  =========  =======================================================
+
+The cathodic phase drives the current from ELB through the load into ELA,
+through BOT_A and TOP_B, and the anodic phase uses BOT_B and TOP_A. In
+waveforms the load current is taken from ELA to ELB, so a cathodic current is
+negative there. Every printed figure is a magnitude.
+
+The stage is specified over the conditions below.
+
+==========================  ================  =========  ==================================================
+Condition                   Range             Nominal    Note
+==========================  ================  =========  ==================================================
+VDDH                        3.0 V to 3.6 V    3.3 V
+VDDL                        1.62 V to 1.98 V  1.8 V
+Temperature                 -20 C to 85 C     27 C
+IREF                                          29.8 uA    source impedance of at least 100 MOhm
+Electrode load              up to 1.8 kOhm    1 kOhm     1.8 kOhm at VDDH 3.0 V is the compliance of row (2)
+Clock of the sequencer                        1 MHz      every phase length is a whole number of cycles
+==========================  ================  =========  ==================================================
+
+The sign-off runs every row at the three corners below, and a row with
+conditions of its own (a temperature or a VDDH) at each corner under those
+conditions as well.
+
+==========  ========  ======  ======  =====================  ======
+Corner      Process   VDDH    VDDL    Resistors, capacitors  Temp
+==========  ========  ======  ======  =====================  ======
+tt          tt        3.3 V   1.8 V   typical                27 C
+ss_cold     ss        3.0 V   1.62 V  high                   -20 C
+ff_hot      ff        3.6 V   1.98 V  low                    85 C
+==========  ========  ======  ======  =====================  ======
+
+3. Electrical characteristics
+=============================
+
+The results of the sign-off are given below, one line for each row of the
+specification's limits and of the stage's own. The rows from
+supply_safe_current to reset_residue are the stage's own. A row marked not
+run has no bench yet and stands in the list of open items (section 8).
+
+.. include:: datasheet_results.rst
+
+4. Timing
+=========
+
+4.1 Phases
+----------
+
+The sequencer runs each pulse through the phases below, their lengths in
+cycles of its clock, shown for a cathodic first phase (anodic_first low).
+With anodic_first high, A and B trade places.
+
+===================  ====================  ===========  =======  ========  =====  ===
+Phase                Length in cycles      DAC_EN       Top on   Bottom    DUMMY  DIS
+===================  ====================  ===========  =======  ========  =====  ===
+IDLE, and reset      until trig rises      0            none     none      0      1
+ARM                  16                    1            TOP_A    none      1      0
+FIRST                width                 1            TOP_B    BOT_A     0      0
+GAP                  gap (0 runs as 1)     1            TOP_B    none      1      0
+SECOND               width                 1            TOP_A    BOT_B     0      0
+TAIL                 2                     1, then 0    none     none      1      0
+DISCHARGE            dis_len               0            none     none      0      1
+===================  ====================  ===========  =======  ========  =====  ===
+
+D[5:0] carries amp from ARM to TAIL and 0 otherwise. A top switch holds both
+electrodes near VDDH from ARM to SECOND, so at each phase onset only a bottom
+switch swings an electrode. At every handover the new path of the sink
+current turns on before the old one turns off, and this comes from the switch
+drivers, not from the clock. No phase turns on both diagonals, or a top and a
+bottom switch of the same leg, which is why a gap of zero is run as one
+cycle. The electrodes stay shorted in IDLE and in reset, so a pulse cut short
+by reset leaves no charge behind.
+
+4.2 Sequencer inputs
+--------------------
+
+The inputs and outputs of the sequencer (module stim_seq) are listed below.
+Every output is registered and changes on the rising clock edge that changes
+the phase.
+
+==============  =========  ===============================================================
+Signal          Direction  Function
+==============  =========  ===============================================================
+clk             in         1 MHz clock
+rst_n           in         asynchronous reset, active low, to IDLE with DIS high
+trig            in         a rising edge seen in IDLE starts a pulse
+amp[5:0]        in         code of both phases
+width[7:0]      in         length of each phase in cycles; 0 starts no pulse
+gap[7:0]        in         interphase gap in cycles; 0 runs as 1
+dis_len[7:0]    in         discharge after the pulse in cycles; 0 returns to IDLE from TAIL
+anodic_first    in         anodic phase first
+d[5:0]          out        to D0 to D5
+dac_en          out        to DAC_EN
+top_a, top_b    out        to TOP_A, TOP_B
+bot_a, bot_b    out        to BOT_A, BOT_B
+dummy, dis      out        to DUMMY, DIS
+busy            out        high from ARM to the end of DISCHARGE
+==============  =========  ===============================================================
+
+trig has no clock of its own, so it passes a two-stage synchroniser, and ARM
+begins on the third rising clock edge after trig rises. amp, width, gap,
+dis_len and anodic_first are taken at that start, so a change during a pulse
+waits for the next one. An edge of trig during a pulse is ignored, and a trig
+still high when the pulse ends starts nothing, because only a rising edge
+seen in IDLE counts. A trig held high through reset starts nothing either.
+One pulse lasts 16 + 2 width + gap + 2 + dis_len cycles from ARM to IDLE
+(with a gap of at least 1).
+
+5. Curves
+=========
+
+Each curve below comes from one bench run at tt with no mismatch, made by
+``make curves``, which runs ``signoff sim signoff/torvel.toml BENCH --corner
+tt --samples 0`` for each bench and plots the run with
+``benches/curves.py``. The title of each plot names its bench, its corner
+and the commit of its run. The drawn blocks are extracted in every run, and
+dac6, discharge and the control buffers are simulated from their schematics.
+
+5.1 Pulse
+---------
+
+The plot below shows one full-scale pulse into 1 kOhm from reset, with the
+sequencer running in ngspice through d_cosim and Icarus, made by ``make
+pulse`` on commit 1c43159 with the drawn core extracted. It shows the
+cathodic phase, the gap with the dummy leg carrying the sink current, the
+anodic phase, and the discharge, after which no current flows through the
+load. Its phase charge, settling and net charge at every corner are in
+section 3.
+
+.. image:: pulse_tt.png
+   :width: 700
+
+5.2 Current against code
+------------------------
+
+The current into 1 kOhm is shown below for every cathodic code, with the
+DNL of the step to each code, from the codes bench. Code 0 is solved as an
+operating point of its own, and the codes 1 to 63 as steps of one transient.
+Without mismatch the DNL stays far below the limit of row (6). The row itself
+is judged on 30 fixed-seed samples at each corner (section 3).
+
+.. image:: curve_codes.png
+   :width: 700
+
+5.3 Current against load
+------------------------
+
+The full-scale cathodic current is shown below against the load resistance
+from 100 Ohm to 3 kOhm, at VDDH 3.0 V and 3.3 V, with the SNK voltage, from
+the load bench (a DC sweep of the load, every point checked for the state of
+the level shifters). The current holds its value until SNK nears the lowest
+voltage at which the sink still regulates, and then falls with the load. The
+legend gives the load at which the current has fallen 2% below its value
+into 1 kOhm.
+
+.. image:: curve_load.png
+   :width: 700
+
+5.4 Output impedance
+--------------------
+
+The output impedance of the stage at full scale is shown below against
+frequency, with SNK at its row (2) voltage (1.8 kOhm), at VDDH 3.0 V and
+3.3 V, from the zout bench. It is the impedance of the path through the
+electrode and the stage, less the 1.8 kOhm of the electrode. Row (3) reads
+the same path at 10 Hz. Above a few hundred hertz the impedance falls with
+the capacitance of the electrode nodes.
+
+.. image:: curve_zout.png
+   :width: 700
+
+5.5 Loop gain of the regulated cascode
+--------------------------------------
+
+The loop gain of the sink's regulated cascode is shown below, in magnitude
+and phase, at codes 1, 8 and 63 into 1 kOhm, from the loop bench. The legend
+gives the unity-gain frequency and the phase margin of each code. Code 1 has
+the least margin, because the cascode pole scales with the code.
+
+.. image:: curve_loop.png
+   :width: 700
+
+5.6 Supply rejection
+--------------------
+
+The change of the full-scale load current for 1 V of ripple on VDDH is shown
+below against frequency, into 1 kOhm, from the psrr bench. No row limits it.
+
+.. image:: curve_psrr.png
+   :width: 700
+
+5.7 Supply sequences
+--------------------
+
+The plot below shows the supply bench, in which the controls hold a
+cathodic full-scale phase throughout. VDDH comes up first with VDDL at 0 V,
+then VDDL. VDDL is then lost in the phase and returns, and finally ramps down
+through the SAFE trip over 1 ms and back up over 1 ms. The load current stays
+off while SAFE is high, and the DAC turns on again once SAFE falls. The
+figures of the four rows from supply_safe_current to supply_release come
+from this bench (section 3).
+
+.. image:: curve_supply.png
+   :width: 700
+
+6. Drawn core
+=============
+
+The H-bridge, the level shifters and the sink are drawn by one klayout.db
+script and simulated extracted in every bench of the stage. Each block has a
+configuration of its own, which runs KLayout and Magic DRC, LVS with Magic
+and Netgen, and one row on the block alone at the three corners. The areas
+below are those printed by the sign-off runs of the three blocks in the run
+of section 3 (commit 7bd34d4), each of which ended SIGNOFF PASS.
+
+==========================  ============  ==========================================================
+Block                       Area          Row of its own configuration
+==========================  ============  ==========================================================
+hbridge                     20,842 um2    on-resistance of each switch, at most 43 Ohm
+lvlshift (one of 13)        727.14 um2    delay at VDDL 1.62 V and VDDH 3.6 V, at most 30 ns
+rgc_sink                    30,525 um2    phase margin at code 1, at least 45 deg
+==========================  ============  ==========================================================
+
+The views below are drawn from the GDS by ``make views``.
+
+.. image:: layout_hbridge.png
+   :width: 600
+
+.. image:: layout_lvlshift.png
+   :width: 400
+
+.. image:: layout_rgc_sink.png
+   :width: 600
+
+7. Real-number model
+====================
+
+A real-number model of the stage (module stim_core_rn) stands in for the
+transistors in benches of the system and in records too long for ngspice. It
+runs in Icarus (``iverilog -g2012``) with a timescale of 1 ns / 1 ps. Its
+ports follow the pins of section 2, with the supplies, the reference current
+and the electrodes as real numbers.
+
+==========================  ==========  ===============================================
+Port or parameter           Type        Function
+==========================  ==========  ===============================================
+RLOAD                       parameter   electrode resistance in Ohm, 1 kOhm by default
+CLOAD                       parameter   series electrode capacitance in F, 0 for none
+vddh, vddl, vss             real in     supplies in V
+iref                        real in     current drawn from the IREF pin in A
+ela, elb                    real out    electrode voltages in V
+d0 to d5, dac_en            logic in    code and enable
+top_a, top_b, bot_a, bot_b  logic in    bridge switches
+dummy, dis                  logic in    dummy leg and discharge switch
+==========================  ==========  ===============================================
+
+A bench reads the variables below by hierarchical name.
+
+==========================  ==========  ===============================================
+Variable                    Unit        Meaning
+==========================  ==========  ===============================================
+i_load                      A           current from ELA to ELB through the load
+q_load                      C           integral of i_load from time zero
+v_cap                       V           voltage across CLOAD, 0 when CLOAD is 0
+i_overhead                  A           supply current beyond the load current
+==========================  ==========  ===============================================
+
+As in the transistor benches, a cathodic current is negative in i_load. The
+model reads its parameters at time zero from the text file named by the
+plusarg ``+params=FILE``, one name and value to a line with ``#`` comments,
+and without it uses the nominal values written in the model. The command
+bench ``model`` writes that file from block simulations at each corner, runs
+the model with it, and compares the model's phase charge with a transistor
+pulse. Its figure is the row model_agreement of section 3.
+
+8. What was not run
+===================
+
+The rows and parts below stand in the list of open items and were not run
+in the sign-off of section 3:
+
+* model_agreement, because the real-number model of section 7 is not yet in
+  the run;
+* sequencer_bench and sequencer_checks, the self-checking bench of the
+  sequencer around the model;
+* sequencer_reset, the reset test of the sequencer in Icarus;
+* flow_setup, flow_hold and flow_routed, the sequencer through the stock
+  OpenROAD flow on sky130_fd_sc_hd.
+
+The whole CI run takes more than its budget of 150 CPU minutes, and the list
+of open items records it. The curves of section 5 are runs at tt alone,
+without mismatch, and outside CI. The supply rejection and the load sweep
+have no row. The electrical characteristics hold no noise figure, because no
+noise analysis was run.

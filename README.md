@@ -183,7 +183,9 @@ The other targets are:
 | `make views` | draws `doc/layout_*.png` from that GDS |
 | `make pulse-codes` | the pulse at codes 1, 32 and 63, typical |
 | `make crossings` | the stage's benches at the crossings of the specification's ranges, outside CI (design notes section 8) |
-| `make test` | tests of the measurement code, the latch check and the sequencer's trigger cases |
+| `make curves` | the curves of the datasheet at typical, outside CI (`make -j2 curves` runs two benches at once) |
+| `make tables` | the results tables of the datasheet and of section 3 from one run's `values.csv` (`VALUES`, `RUN` and `COMMIT` name it) |
+| `make test` | tests of the measurement code, the curve figures, the results tables, the latch check and the sequencer's trigger cases |
 | `make signoff` | `signoff run signoff/torvel.toml`, the stage's sign-off |
 
 `.ci/run` installs what it uses, builds, runs `make test`, prints
@@ -211,7 +213,7 @@ The repository is arranged as below.
 | `spice/` | one subcircuit a file: `dac6`, `rgc_sink`, `hbridge`, `lvlshift`, `discharge`, `stim_core` |
 | `rtl/` | `stim_seq.sv` and its d_cosim wrapper |
 | `layout/` | the klayout.db script of the drawn core: `core.py`, the drawing functions, one placement module a block, and the views |
-| `benches/` | ngspice decks of the stage (`codes`, `compliance`, `rout`, `loop`, `pulse`, `supply`, `reset`, `psrr`) and of each drawn block alone, their shared includes, the sequencer run that the reset bench replays, and `measure.py` |
+| `benches/` | ngspice decks of the stage (`codes`, `compliance`, `rout`, `loop`, `pulse`, `supply`, `reset`, and `psrr`, `load` and `zout` with no row) and of each drawn block alone, their shared includes, the sequencer run that the reset bench replays, `measure.py`, and the plot scripts |
 | `signoff/` | `torvel.toml`, the locked `torvel.limits.toml`, one configuration a drawn block, the crossing corners, and `pending` |
 | `tests/` | tests of the measurement code, the supply figures, the latch check and the sequencer's trigger cases, their cases, and the planted faults (two in the sink: its pair's inputs swapped in schematic and layout, and its pair's n-well tied to the tail in the layout alone) |
-| `doc/` | design review, design notes and plots |
+| `doc/` | datasheet, its results table and the script that writes it, design review, design notes and plots |
