@@ -154,9 +154,9 @@ clk             in         1 MHz clock
 rst_n           in         asynchronous reset, active low, to IDLE with DIS high
 trig            in         a rising edge seen in IDLE starts a pulse
 amp[5:0]        in         code of both phases
-width[7:0]      in         length of each phase in cycles; 0 starts no pulse
-gap[7:0]        in         interphase gap in cycles; 0 runs as 1
-dis_len[7:0]    in         discharge after the pulse in cycles; 0 returns to IDLE from TAIL
+width[7:0]      in         length of each phase in cycles (0 starts no pulse)
+gap[7:0]        in         interphase gap in cycles (0 runs as 1)
+dis_len[7:0]    in         discharge after the pulse in cycles (0 returns to IDLE from TAIL)
 anodic_first    in         anodic phase first
 d[5:0]          out        to D0 to D5
 dac_en          out        to DAC_EN
@@ -180,10 +180,12 @@ One pulse lasts 16 + 2 width + gap + 2 + dis_len cycles from ARM to IDLE
 
 Each curve below comes from one bench run at tt with no mismatch, made by
 ``make curves``, which runs ``signoff sim signoff/torvel.toml BENCH --corner
-tt --samples 0`` for each bench and plots the run with
-``benches/curves.py``. The title of each plot names its bench, its corner
-and the commit of its run. The drawn blocks are extracted in every run, and
-dac6, discharge and the control buffers are simulated from their schematics.
+tt --samples 0 -j 1`` for each bench and plots the run with
+``benches/curves.py``. The loop bench is run at 27 C (``--at temp=27``),
+because its row asks for -20 C and 85 C alone. The title of each plot names
+its bench, its corner and the commit of its run. The drawn blocks are
+extracted in every run, and the other blocks are simulated from their
+schematics.
 
 5.1 Pulse
 ---------
@@ -232,8 +234,8 @@ The output impedance of the stage at full scale is shown below against
 frequency, with SNK at its row (2) voltage (1.8 kOhm), at VDDH 3.0 V and
 3.3 V, from the zout bench. It is the impedance of the path through the
 electrode and the stage, less the 1.8 kOhm of the electrode. Row (3) reads
-the same path at 10 Hz. Above a few hundred hertz the impedance falls with
-the capacitance of the electrode nodes.
+the same path at 10 Hz. Above a few kilohertz the impedance is capacitive
+and falls with frequency.
 
 .. image:: curve_zout.png
    :width: 700
@@ -265,7 +267,9 @@ The plot below shows the supply bench, in which the controls hold a
 cathodic full-scale phase throughout. VDDH comes up first with VDDL at 0 V,
 then VDDL. VDDL is then lost in the phase and returns, and finally ramps down
 through the SAFE trip over 1 ms and back up over 1 ms. The load current stays
-off while SAFE is high, and the DAC turns on again once SAFE falls. The
+off while SAFE is high, and the DAC turns on again once SAFE falls. At each
+release the current overshoots full scale for a few nanoseconds before it
+settles, which the rows do not judge. The
 figures of the four rows from supply_safe_current to supply_release come
 from this bench (section 3).
 
@@ -345,19 +349,20 @@ pulse. Its figure is the row model_agreement of section 3.
 8. What was not run
 ===================
 
-The rows and parts below stand in the list of open items and were not run
-in the sign-off of section 3:
+The rows below stand in the list of open items and were not run in the
+sign-off of section 3.
 
-* model_agreement, because the real-number model of section 7 is not yet in
-  the run;
-* sequencer_bench and sequencer_checks, the self-checking bench of the
-  sequencer around the model;
-* sequencer_reset, the reset test of the sequencer in Icarus;
-* flow_setup, flow_hold and flow_routed, the sequencer through the stock
-  OpenROAD flow on sky130_fd_sc_hd.
+===================================  ================================================================
+Rows                                 Bench not yet in the run
+===================================  ================================================================
+model_agreement                      the real-number model of section 7 against a pulse
+sequencer_bench, sequencer_checks    the self-checking bench of the sequencer around the model
+sequencer_reset                      the reset test of the sequencer in Icarus
+flow_setup, flow_hold, flow_routed   the sequencer through the stock OpenROAD flow on sky130_fd_sc_hd
+===================================  ================================================================
 
 The whole CI run takes more than its budget of 150 CPU minutes, and the list
 of open items records it. The curves of section 5 are runs at tt alone,
-without mismatch, and outside CI. The supply rejection and the load sweep
+without mismatch and outside CI. The supply rejection and the load sweep
 have no row. The electrical characteristics hold no noise figure, because no
 noise analysis was run.

@@ -1165,3 +1165,30 @@ bench. The results table of the datasheet therefore takes what each row
 simulates from the configuration: a bench of the stage is extracted when the
 configuration gives a drawn block a layout, the bench model is the model,
 seq and seq_reset are logic in Icarus, and flow is the routed sequencer.
+
+11.5 Extraction that differs between runs
+-----------------------------------------
+
+The psrr bench was run at tt before and after the line that writes its sweep
+(``signoff sim signoff/torvel.toml psrr --corner tt --samples 0``). Its
+figures at 100 kHz and 1 MHz moved in the sixth digit (12.87983 to
+12.87981 uA/V and 87.82757 to 87.82738 uA/V), although the deck changed by
+that line alone. The extracted hbridge differs between the two runs in three
+wire capacitances (dummybot 28.4 fF and 29.3 fF, dummytop 19.9 fF and
+18.6 fF, gdump 8.54 fF and 8.45 fF). Two runs of ``signoff extract
+signoff/hbridge.toml hbridge`` on the same GDS gave the same two sets, so the
+extraction of the drawn bridge is not repeatable to the last femtofarad, and
+a figure can move by a few parts in a million from one run to the next. The
+GDS that layout/core.py writes also differs from run to run in its bytes. The
+cause was not looked into.
+
+11.6 Phase margin at 27 C
+-------------------------
+
+The cascode_loop row is judged at -20 C and 85 C alone, and the loop curve
+is held at 27 C. At tt the margin at code 1 was 68.3 deg at 27 C (``make
+curves`` on commit 67d7baa), against 69.2 deg at -20 C and 71.6 deg at 85 C
+in the whole sign-off run of commit 7bd34d4, so the least margin does not lie
+at an end of the range of temperature. The circuits are the same in both
+commits, and the margin stays far above the 45 deg of the row, so nothing was
+changed.
