@@ -103,9 +103,9 @@ ff_hot      ff        3.6 V   1.98 V  low                    85 C
 =============================
 
 The results of the sign-off are given below, one line for each row of the
-specification's limits and of the stage's own. The rows from
-supply_safe_current to reset_residue are the stage's own. A row marked not
-run has no bench yet and stands in the list of open items (section 8).
+locked limits and of the stage's own, which are the rows from
+supply_safe_current to reset_residue. A row marked not run has no bench yet
+and stands in the list of open items (section 8).
 
 .. include:: datasheet_results.rst
 
@@ -246,7 +246,9 @@ and falls with frequency.
 The loop gain of the sink's regulated cascode is shown below, in magnitude
 and phase, at codes 1, 8 and 63 into 1 kOhm, from the loop bench. The legend
 gives the unity-gain frequency and the phase margin of each code. Code 1 has
-the least margin, because the cascode pole scales with the code.
+the least margin, because the cascode pole scales with the code. Its margin
+at 27 C is a little lower than at -20 C and 85 C, where the row is judged
+(design notes, section 11.6).
 
 .. image:: curve_loop.png
    :width: 700
@@ -269,9 +271,8 @@ then VDDL. VDDL is then lost in the phase and returns, and finally ramps down
 through the SAFE trip over 1 ms and back up over 1 ms. The load current stays
 off while SAFE is high, and the DAC turns on again once SAFE falls. At each
 release the current overshoots full scale for a few nanoseconds before it
-settles, which the rows do not judge. The
-figures of the four rows from supply_safe_current to supply_release come
-from this bench (section 3).
+settles, which no row judges. The four rows from supply_safe_current to
+supply_release are measured on this bench (section 3).
 
 .. image:: curve_supply.png
    :width: 700
