@@ -102,12 +102,13 @@ $(BUILD)/crossings/pulse1k8_%.log: $(BUILD)/rtl/stim_seq_cosim.vvp
 # the commit it was made from, which its plot names; a run is kept until make
 # clean. The loop row asks for -20 C and 85 C, so its curve is held at 27 C.
 CURVES        := codes load zout loop psrr supply
+CURVE_RUNS    := $(foreach bench,$(CURVES),$(BUILD)/curves/$(bench).log)
 CURVE_PLOTS   := $(foreach bench,$(CURVES),doc/curve_$(bench).png)
 CURVE_AT_loop := --at temp=27
 
-curves: $(CURVE_PLOTS)
-
-.PRECIOUS: $(BUILD)/curves/%.log
+# The runs are named here, so make never takes them as intermediate files
+# that a newer plot could skip.
+curves: $(CURVE_RUNS) $(CURVE_PLOTS)
 
 doc/curve_%.png: $(BUILD)/curves/%.log benches/curves.py
 	$(PYTHON) benches/curves.py $* $(BUILD)/curves/$* $@ --run "$$(head -n 1 $<)"
