@@ -8,7 +8,7 @@ CONFIG     := signoff/torvel.toml
 RTL        := rtl/stim_seq.sv rtl/stim_seq_cosim.sv
 BUILD      := build
 
-.PHONY: all rtl layout views pulse pulse-codes crossings test signoff clean
+.PHONY: all rtl layout views pulse pulse-codes crossings curves tables test signoff clean
 
 all: rtl layout
 
@@ -93,6 +93,40 @@ $(BUILD)/crossings/pulse1k8_%.log: $(BUILD)/rtl/stim_seq_cosim.vvp
 	mkdir -p $(@D)
 	{ signoff sim $(CROSSINGS) pulse --corner $* --at rl=1800 --out $(BUILD)/crossings/pulse1k8_$* \
 	  || echo "FAILED signoff sim pulse --corner $* --at rl=1800"; } > $@ 2>&1
+
+# ----------------------------------------------------------------------------
+# Curves and results tables of the datasheet, outside CI
+# ----------------------------------------------------------------------------
+
+# make -j2 curves runs two benches at once, each on one core. Each run records
+# the commit it was made from, which its plot names; a run is kept until make
+# clean. The loop row asks for -20 C and 85 C, so its curve is held at 27 C.
+CURVES        := codes load zout loop psrr supply
+CURVE_RUNS    := $(foreach bench,$(CURVES),$(BUILD)/curves/$(bench).log)
+CURVE_PLOTS   := $(foreach bench,$(CURVES),doc/curve_$(bench).png)
+CURVE_AT_loop := --at temp=27
+
+# The runs are named here, so make never takes them as intermediate files
+# that a newer plot could skip.
+curves: $(CURVE_RUNS) $(CURVE_PLOTS)
+
+doc/curve_%.png: $(BUILD)/curves/%.log benches/curves.py
+	$(PYTHON) benches/curves.py $* $(BUILD)/curves/$* $@ --run "$$(head -n 1 $<)"
+
+$(BUILD)/curves/%.log: benches/%.sp | rtl layout
+	mkdir -p $(@D)
+	echo "tt, commit $$(git describe --always --dirty --abbrev=7)" > $@.part
+	signoff sim $(CONFIG) $* --corner tt --samples 0 $(CURVE_AT_$*) -j 1 --out $(BUILD)/curves/$* >> $@.part 2>&1 \
+	  || { tail -n 20 $@.part; exit 1; }
+	mv $@.part $@
+
+# The results tables of the datasheet and the README, from one run's values:
+# make tables VALUES=build/signoff/torvel/spec/values.csv RUN="..." COMMIT=...
+VALUES ?= $(BUILD)/signoff/torvel/spec/values.csv
+
+tables:
+	test -n "$(RUN)" && test -n "$(COMMIT)"
+	$(PYTHON) doc/tables.py $(VALUES) --run "$(RUN)" --commit $(COMMIT) --readme README.md
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off
