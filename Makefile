@@ -106,3 +106,19 @@ signoff: rtl layout
 
 clean:
 	rm -rf $(BUILD)
+
+# ----------------------------------------------------------------------------
+# Sequencer's own benches
+# ----------------------------------------------------------------------------
+
+.PHONY: seq seq-reset
+
+seq:
+	mkdir -p $(BUILD)/seq
+	SIGNOFF_DIR=$(BUILD)/seq bash tests/rtl/icarus_run.sh seq_tb failures,checks \
+	    rtl/stim_seq.sv model/stim_core_rn.sv tests/rtl/seq_tb.sv
+
+seq-reset:
+	mkdir -p $(BUILD)/seq_reset
+	SIGNOFF_DIR=$(BUILD)/seq_reset bash tests/rtl/icarus_run.sh seq_reset_tb unknown_outputs \
+	    rtl/stim_seq.sv tests/rtl/seq_reset_tb.sv

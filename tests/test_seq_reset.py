@@ -1,0 +1,41 @@
+# ----------------------------------------------------------------------------
+# test_seq_reset.py  the reset test catches an output left unknown
+# ----------------------------------------------------------------------------
+
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+RUN = ROOT / "tests/rtl/icarus_run.sh"
+BENCH = ROOT / "tests/rtl/seq_reset_tb.sv"
+
+
+def run(top, totals, sources, work):
+    for tool in ("iverilog", "vvp"):
+        if shutil.which(tool) is None:
+            pytest.fail(f"{tool} is not on PATH")
+    return subprocess.run(["bash", RUN, top, totals, *sources], cwd=ROOT, capture_output=True, text=True,
+                          timeout=120, env={**os.environ, "SIGNOFF_DIR": str(work)})
+
+
+def test_output_left_out_of_reset_is_counted(tmp_path):
+    done = run("seq_reset_tb", "unknown_outputs", [ROOT / "tests/cases/stim_seq_busy_unreset.sv", BENCH], tmp_path)
+    assert done.returncode == 0, done.stdout + done.stderr
+    assert re.findall(r"(?m)^unknown_outputs = (\d+)$", done.stdout) == ["1"], done.stdout
+    assert re.search(r"(?m)^unknown busy ", done.stdout), done.stdout
+
+
+def test_missing_source_fails(tmp_path):
+    done = run("seq_reset_tb", "unknown_outputs", [tmp_path / "absent.sv", BENCH], tmp_path)
+    assert done.returncode != 0
+
+
+def test_missing_total_fails(tmp_path):
+    done = run("trig_tb", "unknown_outputs", [ROOT / "rtl/stim_seq.sv", ROOT / "tests/rtl/trig_tb.sv"], tmp_path)
+    assert re.search(r"(?m)^failures = 0$", done.stdout), done.stdout
+    assert done.returncode != 0
