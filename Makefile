@@ -108,10 +108,13 @@ clean:
 	rm -rf $(BUILD)
 
 # ----------------------------------------------------------------------------
-# Sequencer's own benches
+# Sequencer's own benches and its OpenROAD flow
 # ----------------------------------------------------------------------------
 
-.PHONY: seq seq-reset
+.PHONY: seq seq-reset flow flow-view
+
+FLOW_RUN := $(BUILD)/flow
+FLOW_PNG := $(FLOW_RUN)/reports/sky130hd/stim_seq/base/final_routing.webp.png
 
 seq:
 	mkdir -p $(BUILD)/seq
@@ -122,3 +125,12 @@ seq-reset:
 	mkdir -p $(BUILD)/seq_reset
 	SIGNOFF_DIR=$(BUILD)/seq_reset bash tests/rtl/icarus_run.sh seq_reset_tb unknown_outputs \
 	    rtl/stim_seq.sv tests/rtl/seq_reset_tb.sv
+
+flow:
+	bash flow/run.sh $(FLOW_RUN)
+
+$(FLOW_PNG): rtl/stim_seq.sv flow/config.mk flow/constraint.sdc flow/run.sh flow/sta.tcl
+	bash flow/run.sh $(FLOW_RUN)
+
+flow-view: $(FLOW_PNG)
+	$(PYTHON) flow/view.py $(FLOW_PNG) doc/flow_stim_seq.png
