@@ -1112,3 +1112,70 @@ because SNK must move further at each handover, and stays far inside the
 1 us of row (4) and the 300 ns of its stretch row. The peak exceeds the final
 current by about 1%, under 1 LSB.
 
+
+10. Sequencer benches and flow
+==============================
+
+10.1 Queue in an automatic task
+-------------------------------
+
+The first cut of the sequencer bench kept the expected phase of each clock in
+a queue declared inside its automatic pulse task, and vvp of Icarus 13 died
+with a segmentation fault before the first statement ran. A queue declared
+in an automatic task is what crashes it, so the two queues are now the
+module's own and are emptied at the start of each pulse.
+
+10.2 Unknown reset hiding a missing reset
+-----------------------------------------
+
+The first reset test let the clock run four cycles with every input unknown
+before rst_n fell, and a copy of the sequencer with busy left out of its reset
+still gave no unknown output. With rst_n unknown, Icarus runs the else branch
+of each register, and the case default of the next-state logic turns an
+unknown state into IDLE, so those edges cleaned a register that the reset
+misses. rst_n now falls 200 ns into the run, before the first rising edge,
+and the same copy (``tests/cases/stim_seq_busy_unreset.sv``) gives one
+unknown output, busy, as ``tests/test_seq_reset.py`` requires.
+
+10.3 Yosys's own reader
+-----------------------
+
+The stock flow reads Verilog through Yosys's own front end, which stops at the
+function ``cycles`` of the sequencer with a syntax error at its argument of
+type ``state_t``. The flow now reads the sequencer with the slang front end
+of its Yosys (SYNTH_HDL_FRONTEND = slang), and the source is unchanged.
+
+10.4 Hold buffers and routing of the flow
+-----------------------------------------
+
+The first run of the flow (``flow/run.sh`` on the configuration before commit
+f5c8adb), at a core utilization of 40% with a minimum input delay of zero on
+every host input, inserted 76 hold buffers after the clock tree, which raised
+the utilization from 41% to 63%, and the detailed router started from 311
+violations and took 208 s. About 66 of those buffers were inserted while the
+worst hold endpoints were the registers that take the settings (amp, width,
+gap, dis_len and anodic_first). The settings are still while a pulse runs and
+are read only at its start, two clocks or more after trig rises. The settings
+now have no hold check, and the core utilization is 30%.
+
+With the configuration of commit f5c8adb, run by ``signoff sim
+signoff/torvel.toml flow --corner tt --samples 0``, the flow inserts 22 hold
+buffers, for the removal check of rst_n and for the 0.1 ns margin on short
+paths between registers, ends at 42% utilization and routes with no violation
+left. Timed with one Liberty corner at a time, the setup slack is 11.972 ns
+(slow) and the hold slack 0.096 ns (fast). The flow took 332 s of wall time
+and 422 CPU s, the same as the first run within 10%, and pin access and
+detailed routing take about four fifths of it. A trial at 20% utilization
+still started detailed routing from 221 violations, so the floorplan is not
+what costs the time.
+
+10.5 Phase charge of a one-cycle phase
+--------------------------------------
+
+The first cut of the sequencer bench, before commit c53e2ce, took each
+phase's charge between the clock edges that start and end it, and a phase of
+one cycle read 4.2% low (1.121 nC for 1.173 nC). The model's switches follow their controls by 40 ns and a 5 ns
+time constant, so the end of each phase's current falls into the next phase.
+Each phase's charge is now taken from its own onset to the onset of the
+following phase (FIRST with GAP, SECOND with TAIL and DISCHARGE), and GAP
+and what follows SECOND may carry no more than 0.1 us of phase current.
