@@ -8,7 +8,7 @@ CONFIG     := signoff/torvel.toml
 RTL        := rtl/stim_seq.sv rtl/stim_seq_cosim.sv
 BUILD      := build
 
-.PHONY: all rtl layout views pulse pulse-codes crossings test signoff clean
+.PHONY: all rtl layout views pulse pulse-codes crossings test signoff clean model-codes model-train
 
 all: rtl layout
 
@@ -93,6 +93,32 @@ $(BUILD)/crossings/pulse1k8_%.log: $(BUILD)/rtl/stim_seq_cosim.vvp
 	mkdir -p $(@D)
 	{ signoff sim $(CROSSINGS) pulse --corner $* --at rl=1800 --out $(BUILD)/crossings/pulse1k8_$* \
 	  || echo "FAILED signoff sim pulse --corner $* --at rl=1800"; } > $@ 2>&1
+
+# ----------------------------------------------------------------------------
+# Records of the real-number model, outside CI
+# ----------------------------------------------------------------------------
+
+# The model takes its parameters from the model bench at typical, and each
+# record its transistor reference from a bench at typical.
+RECORDS    := $(BUILD)/model_records
+PARAMETERS := $(RECORDS)/model/spec/model/tt/model_parameters.txt
+CODES_RUN  := $(RECORDS)/codes/spec/codes/tt
+PULSE_RUN  := $(RECORDS)/pulse/spec/pulse/tt
+
+$(RECORDS)/%.log: $(BUILD)/rtl/stim_seq_cosim.vvp
+	mkdir -p $(@D)
+	signoff sim $(CONFIG) $* --corner tt --samples 0 --out $(RECORDS)/$* > $@.part 2>&1
+	mv $@.part $@
+
+model-codes: $(RECORDS)/model.log $(RECORDS)/codes.log
+	$(PYTHON) model/records.py codes --parameters $(PARAMETERS) --codes $(CODES_RUN)/codes.dat \
+	  --log $(CODES_RUN)/run.log --out $(RECORDS)/model_codes > $(RECORDS)/model_codes.txt
+	cat $(RECORDS)/model_codes.txt
+
+model-train: $(RECORDS)/model.log $(RECORDS)/pulse.log
+	$(PYTHON) model/records.py train --parameters $(PARAMETERS) --pulse $(PULSE_RUN)/pulse.dat \
+	  --out $(RECORDS)/model_train > $(RECORDS)/model_train.txt
+	cat $(RECORDS)/model_train.txt
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off

@@ -16,7 +16,7 @@ rload ela elb {rl}
 * The 1 MHz clock is digital and reaches the sequencer without an analog edge.
 * An analog clock source puts four breakpoints into every cycle, and each of
 * them restarts the time step, which took most of the time of a run. The
-* control section writes 300 cycles into clock.txt, past the end of the run.
+* control section writes the cycles into clock.txt, past the end of the run.
 * clk carries the clock through a bridge like the other controls, for the
 * measurement.
 aclock [s_clk] clock_source
@@ -40,10 +40,21 @@ vamp2 amp2 0 {vddl * (floor((amp + 0.25)/4) - 2*floor((amp + 0.25)/8))}
 vamp1 amp1 0 {vddl * (floor((amp + 0.25)/2) - 2*floor((amp + 0.25)/4))}
 vamp0 amp0 0 {vddl * (floor((amp + 0.25)/1) - 2*floor((amp + 0.25)/2))}
 
-* width 100, gap 10; dis_len 50 is compiled into the wrapper
+* Width, one source a bit; gap 10, and dis_len 50 is compiled into the wrapper
+.param width=100
+.csparam width={width}
+vwid7 wid7 0 {vddl * (floor((width + 0.25)/128) - 2*floor((width + 0.25)/256))}
+vwid6 wid6 0 {vddl * (floor((width + 0.25)/64) - 2*floor((width + 0.25)/128))}
+vwid5 wid5 0 {vddl * (floor((width + 0.25)/32) - 2*floor((width + 0.25)/64))}
+vwid4 wid4 0 {vddl * (floor((width + 0.25)/16) - 2*floor((width + 0.25)/32))}
+vwid3 wid3 0 {vddl * (floor((width + 0.25)/8) - 2*floor((width + 0.25)/16))}
+vwid2 wid2 0 {vddl * (floor((width + 0.25)/4) - 2*floor((width + 0.25)/8))}
+vwid1 wid1 0 {vddl * (floor((width + 0.25)/2) - 2*floor((width + 0.25)/4))}
+vwid0 wid0 0 {vddl * (floor((width + 0.25)/1) - 2*floor((width + 0.25)/2))}
+
 aadc [rst_n trig
 +     amp5 amp4 amp3 amp2 amp1 amp0
-+     0 hi hi 0 0 hi 0 0
++     wid7 wid6 wid5 wid4 wid3 wid2 wid1 wid0
 +     0 0 0 0 hi 0 hi 0]
 +    [s_rst_n s_trig s_a5 s_a4 s_a3 s_a2 s_a1 s_a0
 +     s_w7 s_w6 s_w5 s_w4 s_w3 s_w2 s_w1 s_w0
@@ -72,9 +83,12 @@ adac [q_d5 q_d4 q_d3 q_d2 q_d1 q_d0 q_dac_en q_top_a q_top_b q_bot_a q_bot_b
 .option reltol=1e-3
 
 .control
+* The run lasts 70 us and two widths, 270 us at width 100
+let stop = 70e-6 + 2e-6 * width
+let cycles = floor(stop / 1e-6) + 30
 echo "0 0s" > clock.txt
 let cycle = 0
-repeat 300
+repeat $&cycles
   let rise = 0.5e-6 + cycle * 1e-6
   let fall = rise + 0.5e-6
   echo "$&rise 1s" >> clock.txt
@@ -83,7 +97,7 @@ repeat 300
 end
 
 save v(ela) v(elb) i(vddh) i(vddl) v(clk) v(c_bot_a) v(c_bot_b) v(xdut.snk) v(c_dummy) v(c_dis)
-tran 2n 270u 0 1u
+tran 2n $&stop 0 1u
 let load = (v(ela) - v(elb)) / rl
 let supply = -i(vddh) - i(vddl)
 wrdata pulse.dat load supply v(clk) v(c_bot_a) v(c_bot_b)

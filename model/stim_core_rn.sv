@@ -425,40 +425,40 @@ module stim_core_rn #(
             count = $sscanf(line, "%s %f %s", name, value, rest);
             if (count <= 0 || name.len() == 0 || name.substr(0, 0) == "#") continue;
             if (count != 2) $fatal(1, "stim_core_rn: %s:%0d: expected a name and a value", file, line_number);
-            case (name)
-                "dac_zero":             begin index = 0;  dac_zero = value; end
-                "dac_weight0":          begin index = 1;  dac_weight0 = value; end
-                "dac_weight1":          begin index = 2;  dac_weight1 = value; end
-                "dac_weight2":          begin index = 3;  dac_weight2 = value; end
-                "dac_weight3":          begin index = 4;  dac_weight3 = value; end
-                "dac_weight4":          begin index = 5;  dac_weight4 = value; end
-                "dac_weight5":          begin index = 6;  dac_weight5 = value; end
-                "dac_on_delay":         begin index = 7;  dac_on_delay = value; end
-                "dac_on_tau":           begin index = 8;  dac_on_tau = value; end
-                "dac_off_delay":        begin index = 9;  dac_off_delay = value; end
-                "dac_off_tau":          begin index = 10; dac_off_tau = value; end
-                "sink_ratio":           begin index = 11; sink_ratio = value; end
-                "sink_slope":           begin index = 12; sink_slope = value; end
-                "sink_vref":            begin index = 13; sink_vref = value; end
-                "sink_compliance":      begin index = 14; sink_compliance = value; end
-                "top_resistance":       begin index = 15; top_resistance = value; end
-                "bottom_resistance":    begin index = 16; bottom_resistance = value; end
-                "dummy_resistance":     begin index = 17; dummy_resistance = value; end
-                "discharge_resistance": begin index = 18; discharge_resistance = value; end
-                "first_on_delay":       begin index = 19; first_on_delay = value; end
-                "first_on_tau":         begin index = 20; first_on_tau = value; end
-                "first_off_delay":      begin index = 21; first_off_delay = value; end
-                "first_off_tau":        begin index = 22; first_off_tau = value; end
-                "second_on_delay":      begin index = 23; second_on_delay = value; end
-                "second_on_tau":        begin index = 24; second_on_tau = value; end
-                "second_off_delay":     begin index = 25; second_off_delay = value; end
-                "second_off_tau":       begin index = 26; second_off_tau = value; end
-                "overhead_idle":        begin index = 27; overhead_idle = value; end
-                "overhead_dac":         begin index = 28; overhead_dac = value; end
-                "gain_cathodic":        begin index = 29; gain_cathodic = value; end
-                "gain_anodic":          begin index = 30; gain_anodic = value; end
-                default: $fatal(1, "stim_core_rn: %s:%0d: unknown parameter %s", file, line_number, name);
-            endcase
+            // Icarus compares strings in a case statement by their width, so
+            // the names are matched one by one
+            if      (name == "dac_zero")               begin index = 0;  dac_zero = value; end
+            else if (name == "dac_weight0")            begin index = 1;  dac_weight0 = value; end
+            else if (name == "dac_weight1")            begin index = 2;  dac_weight1 = value; end
+            else if (name == "dac_weight2")            begin index = 3;  dac_weight2 = value; end
+            else if (name == "dac_weight3")            begin index = 4;  dac_weight3 = value; end
+            else if (name == "dac_weight4")            begin index = 5;  dac_weight4 = value; end
+            else if (name == "dac_weight5")            begin index = 6;  dac_weight5 = value; end
+            else if (name == "dac_on_delay")           begin index = 7;  dac_on_delay = value; end
+            else if (name == "dac_on_tau")             begin index = 8;  dac_on_tau = value; end
+            else if (name == "dac_off_delay")          begin index = 9;  dac_off_delay = value; end
+            else if (name == "dac_off_tau")            begin index = 10; dac_off_tau = value; end
+            else if (name == "sink_ratio")             begin index = 11; sink_ratio = value; end
+            else if (name == "sink_slope")             begin index = 12; sink_slope = value; end
+            else if (name == "sink_vref")              begin index = 13; sink_vref = value; end
+            else if (name == "sink_compliance")        begin index = 14; sink_compliance = value; end
+            else if (name == "top_resistance")         begin index = 15; top_resistance = value; end
+            else if (name == "bottom_resistance")      begin index = 16; bottom_resistance = value; end
+            else if (name == "dummy_resistance")       begin index = 17; dummy_resistance = value; end
+            else if (name == "discharge_resistance")   begin index = 18; discharge_resistance = value; end
+            else if (name == "first_on_delay")         begin index = 19; first_on_delay = value; end
+            else if (name == "first_on_tau")           begin index = 20; first_on_tau = value; end
+            else if (name == "first_off_delay")        begin index = 21; first_off_delay = value; end
+            else if (name == "first_off_tau")          begin index = 22; first_off_tau = value; end
+            else if (name == "second_on_delay")        begin index = 23; second_on_delay = value; end
+            else if (name == "second_on_tau")          begin index = 24; second_on_tau = value; end
+            else if (name == "second_off_delay")       begin index = 25; second_off_delay = value; end
+            else if (name == "second_off_tau")         begin index = 26; second_off_tau = value; end
+            else if (name == "overhead_idle")          begin index = 27; overhead_idle = value; end
+            else if (name == "overhead_dac")           begin index = 28; overhead_dac = value; end
+            else if (name == "gain_cathodic")          begin index = 29; gain_cathodic = value; end
+            else if (name == "gain_anodic")            begin index = 30; gain_anodic = value; end
+            else $fatal(1, "stim_core_rn: %s:%0d: unknown parameter %s", file, line_number, name);
             if (seen[index]) $fatal(1, "stim_core_rn: %s:%0d: %s given twice", file, line_number, name);
             seen[index] = 1'b1;
         end
