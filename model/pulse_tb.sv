@@ -141,6 +141,28 @@ module pulse_tb #(
     end
 
     // ------------------------------------------------------------------------
+    // Charge at the phase marks
+    // ------------------------------------------------------------------------
+
+    // With +marks, q_load is printed where BOT_A, BOT_B and DIS rise. The
+    // model brings q_load up to date at each of these control edges, so it
+    // is read 1 ps later, once the model has run.
+    integer marks = 0;
+
+    initial void'($value$plusargs("marks=%d", marks));
+
+    task automatic mark(input string name);
+        real t;
+        t = $realtime * 1.0e-9;
+        #0.001;
+        $display("mark %s %.15e %.15e", name, t, core.q_load);
+    endtask
+
+    always @(posedge bot_a) if (marks != 0) mark("bot_a");
+    always @(posedge bot_b) if (marks != 0) mark("bot_b");
+    always @(posedge dis)   if (marks != 0) mark("dis");
+
+    // ------------------------------------------------------------------------
     // End
     // ------------------------------------------------------------------------
 

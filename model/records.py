@@ -96,7 +96,7 @@ def read_model_codes(path):
 
 
 def codes_command(arguments):
-    folder = Path(arguments.out)
+    folder = Path(arguments.out).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     extract.read_parameters(arguments.parameters)
     image = build(folder, "codes_tb", ["model/stim_core_rn.sv", "model/codes_tb.sv"])
@@ -127,6 +127,24 @@ def phase_charges(path):
     return [value * 1e-9 for value in figures["phase_charge_nc"]]
 
 
+def exact_charges(output):
+    """Charges of the two phases in C from the model's own q_load, read at the
+    phase marks of one pulse: BOT_A rising, BOT_B rising, DIS rising after it.
+
+    These are the windows of the pulse measurement, and exact, where a
+    measurement on the written waveform adds trapezoid errors of some 0.1 pC.
+    """
+    marks = re.findall(r"(?m)^mark (\w+) (\S+) (\S+)$", output)
+    charge = {}
+    for name, _, value in marks:
+        if name == "dis" and "bot_b" not in charge:
+            continue
+        charge.setdefault(name, float(value))
+    if sorted(charge) != ["bot_a", "bot_b", "dis"]:
+        raise RecordError(f"the pulse printed the marks {[name for name, _, _ in marks]}")
+    return [charge["bot_a"] - charge["bot_b"], charge["dis"] - charge["bot_b"]]
+
+
 def scaled_gains(parameters, model, transistor):
     """Polarity gains that give the model the transistors' phase charges.
 
@@ -150,7 +168,7 @@ def end_charge(output):
 
 
 def train_command(arguments):
-    folder = Path(arguments.out)
+    folder = Path(arguments.out).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     parameters = extract.read_parameters(arguments.parameters)
     sources = ["rtl/stim_seq.sv", "model/stim_core_rn.sv", "model/pulse_tb.sv"]
@@ -159,17 +177,16 @@ def train_command(arguments):
     # Polarity gains from the transistor pulse of width 100
     transistor = phase_charges(arguments.pulse)
     image = build(folder, "pulse_tb", sources)
-    run(["vvp", "-n", str(image), f"+params={Path(arguments.parameters).resolve()}", "+dump=blocks.dat"] + supplies,
-        folder)
-    model = phase_charges(folder / "blocks.dat")
+    model = exact_charges(run(["vvp", "-n", str(image), f"+params={Path(arguments.parameters).resolve()}",
+                               "+marks=1"] + supplies, folder))
     scaled = scaled_gains(parameters, model, transistor)
     extract.write_parameters(folder / "train_parameters.txt", scaled,
                              f"{arguments.parameters} with each polarity's gain set from the phase charges\n"
                              f"of {arguments.pulse}, written by model/records.py")
-    run(["vvp", "-n", str(image), "+params=train_parameters.txt", "+dump=scaled.dat"] + supplies, folder)
-    check = phase_charges(folder / "scaled.dat")
+    check = exact_charges(run(["vvp", "-n", str(image), "+params=train_parameters.txt", "+marks=1"] + supplies,
+                              folder))
     for phase in range(2):
-        if abs(check[phase] - transistor[phase]) > 1e-7 * transistor[phase]:
+        if abs(check[phase] - transistor[phase]) > 1e-9 * transistor[phase]:
             raise RecordError(f"phase {phase + 1} of the scaled model carries {check[phase]:.9e} C "
                               f"against {transistor[phase]:.9e} C")
 

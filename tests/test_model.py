@@ -15,6 +15,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "model"))
 import extract  # noqa: E402
+import records  # noqa: E402
 from extract import MeasureError  # noqa: E402
 
 IREF = 29.8e-6
@@ -286,3 +287,59 @@ def test_model_fails_on_a_bad_parameter_file(tmp_path):
     (tmp_path / "bad.txt").write_text(text.replace("sink_ratio", "sink_ration"))
     status, _, _ = run_model(tmp_path, parameters=tmp_path / "bad.txt")
     assert status != 0
+
+
+# ----------------------------------------------------------------------------
+# Records
+# ----------------------------------------------------------------------------
+
+def test_code_differences_in_lsb():
+    transistor = np.arange(64) * 18.6e-6
+    model = {"cathodic": transistor.copy(), "anodic": transistor.copy()}
+    model["cathodic"][35] += 0.5 * 18.6e-6
+    model["anodic"][10] -= 2.0 * 18.6e-6
+    found = records.code_differences(model, transistor, transistor[-1] + 0.25 * 18.6e-6)
+    assert found["cathodic_lsb"] == pytest.approx(0.5, rel=1e-9)
+    assert found["cathodic_code"] == 35
+    assert found["anodic_lsb"] == pytest.approx(2.0, rel=1e-9)
+    assert found["anodic_code"] == 10
+    assert found["anodic_full_scale_lsb"] == pytest.approx(0.25, rel=1e-9)
+
+
+def test_code_differences_need_a_full_rising_sweep():
+    model = {"cathodic": np.zeros(64), "anodic": np.zeros(64)}
+    with pytest.raises(MeasureError):
+        records.code_differences(model, np.zeros(63), 0.0)
+    with pytest.raises(MeasureError):
+        records.code_differences(model, -np.arange(64) * 1e-6, 0.0)
+
+
+def test_exact_charges_from_the_marks():
+    output = "\n".join([
+        "mark dis 0 0",
+        "mark bot_a 2.35e-05 1.0e-12",
+        "mark bot_b 1.335e-04 -1.1728e-07",
+        "mark dis 2.355e-04 1.0e-12",
+    ])
+    first, second = records.exact_charges(output)
+    assert first == pytest.approx(1.1728e-07 + 1.0e-12, rel=1e-12)
+    assert second == pytest.approx(1.1728e-07 + 1.0e-12, rel=1e-12)
+    with pytest.raises(records.RecordError):
+        records.exact_charges("mark bot_a 1 0\nmark dis 2 0\n")
+
+
+def test_scaled_gains_give_each_polarity_its_charge():
+    parameters = known_parameters()
+    scaled = records.scaled_gains(parameters, [117.0e-9, 117.5e-9], [117.3e-9, 117.3e-9])
+    assert scaled["gain_cathodic"] == pytest.approx(117.3 / 117.0, rel=1e-12)
+    assert scaled["gain_anodic"] == pytest.approx(117.3 / 117.5, rel=1e-12)
+    with pytest.raises(MeasureError):
+        records.scaled_gains(parameters, [117.0e-9, -117.5e-9], [117.3e-9, 117.3e-9])
+
+
+def test_anodic_full_scale_is_read_from_the_codes_log(tmp_path):
+    (tmp_path / "run.log").write_text("ifs_ma = 1.17305\nifs_ma = 1.17304\n")
+    assert records.anodic_full_scale(tmp_path / "run.log") == pytest.approx(1.17305e-3, rel=1e-12)
+    (tmp_path / "run.log").write_text("ifs_ma = 1.17305\n")
+    with pytest.raises(records.RecordError):
+        records.anodic_full_scale(tmp_path / "run.log")
