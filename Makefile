@@ -8,7 +8,7 @@ CONFIG     := signoff/torvel.toml
 RTL        := rtl/stim_seq.sv rtl/stim_seq_cosim.sv
 BUILD      := build
 
-.PHONY: all rtl layout views pulse pulse-codes crossings test signoff clean model-codes model-train
+.PHONY: all rtl layout views pulse pulse-codes crossings test signoff clean
 
 all: rtl layout
 
@@ -97,6 +97,8 @@ $(BUILD)/crossings/pulse1k8_%.log: $(BUILD)/rtl/stim_seq_cosim.vvp
 # ----------------------------------------------------------------------------
 # Records of the real-number model, outside CI
 # ----------------------------------------------------------------------------
+
+.PHONY: model-codes model-train
 
 # The model takes its parameters from the model bench at typical, and each
 # record its transistor reference from a bench at typical.

@@ -1112,3 +1112,232 @@ because SNK must move further at each handover, and stays far inside the
 1 us of row (4) and the 300 ns of its stretch row. The peak exceeds the final
 current by about 1%, under 1 LSB.
 
+
+9. Real-number model
+====================
+
+The model ``stim_core_rn`` (``model/stim_core_rn.sv``) describes the stage
+for Icarus. The DAC's bit weights scale the IREF current, the sink mirrors it
+1:10 with its output conductance and compliance, and the load takes a share
+of the sink current that follows the switches. Each handover moves that
+share after a delay and with one time constant, and DAC_EN moves the DAC in
+the same way. The load current is integrated exactly between events, with a
+capacitor in series with the load and the discharge switch across it where
+they apply. The SAFE detector, noise, mismatch and leakage are not modelled.
+The model bench (``model/bench.py``, bench ``model`` of ``signoff/torvel.toml``)
+takes every parameter at each corner from two block runs:
+``model/dac_block.sp`` (dac6 into its sink, SNK held by a source, and the
+discharge switch) and ``model/bridge_block.sp`` (hbridge through its control
+buffers and level shifters, fed by the sink and loaded by the discharge
+switch and 1 kOhm). It then runs the sequencer and the model in Icarus for a
+pulse of width 20 and one of width 100 (amp 63, gap 10, dis_len 50,
+1 kOhm), and the stage of the pulse bench once at width 20. Each phase's
+charge is taken by the pulse measurement of ``benches/measure.py``.
+
+9.1 Parameters
+--------------
+
+The parameters at tt are listed below. They are those of ``signoff sim
+signoff/torvel.toml model --corner tt --samples 0`` on commit ec09f18.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Run
+     - tt
+   * - bit weights 0 to 5, A per A of IREF
+     - DAC block, each bit alone
+     - 0.062518, 0.12501, 0.24999, 0.49994, 0.99981, 1.99959
+   * - code 0, A per A of IREF
+     - DAC block
+     - 8.6e-6
+   * - sink ratio
+     - DAC block, SNK at VDDH less 1.2 V
+     - 9.99895
+   * - output conductance, share of the current per V
+     - DAC block, SNK 0.5 V lower
+     - 2.1e-6
+   * - compliance (1% below the current at 2.1 V)
+     - DAC block, SNK ramp
+     - 0.330 V
+   * - DAC on, delay and time constant
+     - DAC block, and the level shifter of the bridge block
+     - 501 ns, 521 ns
+   * - DAC off, delay and time constant
+     - DAC block, and the level shifter of the bridge block
+     - 26.2 ns, 15.0 ns
+   * - top, bottom and dummy-leg resistance
+     - bridge block
+     - 26.3 Ohm, 168 Ohm, 1201 Ohm
+   * - discharge switch, 0.1 V across it at VDDH less 0.6 V
+     - DAC block
+     - 43.8 Ohm
+   * - first onset, delay and time constant
+     - bridge block
+     - 44.8 ns, 2.4 ns
+   * - FIRST to GAP
+     - bridge block
+     - 5.8 ns, 18.2 ns
+   * - GAP to SECOND
+     - bridge block
+     - 45.0 ns, 1.8 ns
+   * - SECOND to TAIL
+     - bridge block
+     - 6.1 ns, 19.8 ns
+   * - supply current with the DAC off, and added by the DAC, A per A of IREF
+     - DAC block
+     - 2.0010, 3.9360
+
+Each time constant is taken from the 10% and 90% points of the step, and
+the delay is the rest of the charge missing against an ideal step at the
+control edge, so the model moves the same charge at each edge. At FIRST to
+GAP and SECOND to TAIL the dummy leg closes first and takes half the current
+within a few nanoseconds, and the bottom switch opens about 40 ns later.
+The fit keeps the charge of that shape, not the shape. The bottom switch
+works as a cascode with its gate at VDDH, so its resistance is the drop at
+full scale, 0.2 V, and holds near that current only.
+
+9.2 Model against the transistors
+---------------------------------
+
+The model bench was run at each corner by ``signoff sim signoff/torvel.toml
+model --corner CORNER --samples 0``, at tt on commit ec09f18 and at ss_cold and
+ff_hot on commit bd3c720, whose model and benches are the same. The figures
+are given below (first phase, then second). hbridge, lvlshift and rgc_sink
+are extracted, dac6 and discharge are schematics.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - charge_error_pct
+     - Model, width 100
+     - Transistors, width 20
+     - Model, width 20
+   * - tt
+     - 0.0182, 0.0023
+     - 117.280 nC, 117.284 nC
+     - 23.4389 nC, 23.4383 nC
+     - 23.4346 nC, 23.4377 nC
+   * - ss_cold
+     - 0.0015, 0.0024
+     - 116.798 nC, 116.798 nC
+     - 23.3395 nC, 23.3387 nC
+     - 23.3392 nC, 23.3393 nC
+   * - ff_hot
+     - 0.0128, 0.0129
+     - 117.706 nC, 117.706 nC
+     - 23.5251 nC, 23.5246 nC
+     - 23.5221 nC, 23.5216 nC
+
+The rows model_agreement (tt) and model_function are met, and the stretch
+row model_agreement_corners reads at most 0.018% at every corner. At width
+100 the model gives the pulse bench's phase charge to the 0.01 nC of the
+sign-off run recorded in the README (117.28 nC, 116.80 nC and 117.71 nC).
+The CPU time of each part of one run is given below, with other runs
+sharing the machine. The whole ``signoff sim`` at tt took 136 s of user time,
+the extraction of the three drawn blocks included.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - tt
+     - ss_cold
+     - ff_hot
+   * - DAC block
+     - 7.2 s
+     - 7.2 s
+     - 7.8 s
+   * - bridge block
+     - 12.1 s
+     - 12.8 s
+     - 11.9 s
+   * - model, widths 20 and 100, and its build
+     - 0.2 s
+     - 0.1 s
+     - 0.1 s
+   * - transistor pulse, width 20
+     - 109.8 s
+     - 108.7 s
+     - 113.0 s
+
+The transistor pulse costs most. It stops 110 us after the start, 70 us and
+two widths as the pulse bench at width 100 does, and two fifths of its time
+points fall at the reset and ARM edges and at TAIL and the start of DISCHARGE,
+whatever the width.
+
+9.3 Planted fault
+-----------------
+
+``tests/faults/msb_steering_swapped.patch`` swaps the drains of the MSB's
+steering pair in dac6, so bit 5 steers to the sink while D5 is low. The DAC
+block then reads a code-0 output of 2.00 and a bit-5 weight of -2.00, and the
+model carries 31 units at full scale, like the transistors. In a copy of
+commit ec09f18 with the patch applied, ``signoff sim signoff/torvel.toml model
+--corner tt --samples 0`` missed model_function with 57.714 nC against
+117.284 nC without it, while charge_error_pct stayed at 0.020%.
+
+9.4 Records
+-----------
+
+``make model-codes`` and ``make model-train`` were run once with ``make -j2
+model-codes model-train`` on commit ec09f18. Both take the model's
+parameters from the model bench at tt, 420 s of CPU in all.
+
+``make model-codes`` holds each code for 20 us in each polarity and compares
+the model with ``codes.dat`` of the codes bench at tt, which sweeps the
+cathodic codes only. The anodic codes are compared with that sweep too, and
+the anodic full scale with the one the codes bench prints. The largest
+difference is 0.0018 LSB (cathodic code 35) of an end-point LSB of
+18.62 uA, 0.0017 LSB over the anodic codes, and 0.0017 LSB at anodic full
+scale.
+
+``make model-train`` scales each polarity's gain so that the model's exact
+phase charges equal those of the pulse bench at tt (117.282853 nC cathodic,
+117.282241 nC anodic, so 0.61 pC more in the cathodic phase), and runs 2,000
+pulses at 2 kHz, 1 s in all. Into 1 kOhm alone the DC current is -1.22 nA,
+the net charge of each pulse times the rate. With 400 nF in series, as in the
+reset bench, the discharge switch returns the charge between pulses and the
+DC current left in the electrode is -0.0006 nA, the capacitor holding
+-1.5 uV after the last pulse. Sit and Sarpeshkar, "A Low-Power
+Blocking-Capacitor-Free Charge-Balanced Electrode-Stimulator Chip With Less
+Than 6 nA DC Error for 1-mA Full-Scale Stimulation", report less than 6 nA
+at 1 mA full scale. The 0.61 pC is a difference of 5e-6 between two phases of
+the pulse bench, run with a relative tolerance of 1e-3, so it shows that the
+stage's own imbalance is of that order rather than giving its value. Each 1 s
+train took about 24 s of CPU in Icarus.
+
+The first run of the records, on commit bd3c720, stopped at ``make
+model-codes`` because ``model/records.py`` gave iverilog a path relative to
+the wrong folder. It took the model's phase charges from its written
+waveform, whose trapezoids miss some 0.07 pC an edge, and read -1.37 nA.
+Commit ec09f18 fixes the path and reads the model's own charge at the phase
+marks.
+
+9.5 Failures met on the way
+---------------------------
+
+The first DAC block run read bit 0 at 0.0375 instead of 0.0625 and the sink
+ratio between 9.87 and 10.56. With steps up to 0.2 us the trapezoidal rule
+rang in the currents of the sources that feed capacitive nodes. The block
+runs now integrate with Gear, and the bits add up to full scale within
+0.003%.
+
+A B source written as ``{vdd - 1.2} - ...`` set SNK to -1.2 V, so vdd read
+as 0 there, and forward-biased the sink's output junction. The source now takes VDDH
+from its node.
+
+Icarus compared strings in a case statement by their width and matched no
+parameter name, so the parameter file was read by a chain of comparisons.
+
+The first model took about 180 us of CPU an event in Icarus, most of it in
+calls of small functions, and a 1 s train at 2 kHz took 146 s. The controls
+are now sampled once an event, and the results are refreshed every 10 us
+while current flows instead of every 1 us. The same train takes 29 s, of
+which the 1 MHz clock and the sequencer take about 10 s.
+
+The first bridge block ran 12 us with Gear at a relative tolerance of 1e-4
+and took 44.6 s. It now runs 4.5 us with the trapezoidal rule at 1e-3, the
+tolerance of the pulse bench, and takes 12 s to 15 s.
