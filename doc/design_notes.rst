@@ -1203,7 +1203,9 @@ full scale, 0.2 V, and holds near that current only.
 
 The model bench was run at each corner by ``signoff sim signoff/torvel.toml
 model --corner CORNER --samples 0``, at tt on commit ec09f18 and at ss_cold and
-ff_hot on commit bd3c720, whose model and benches are the same. The figures
+ff_hot on commit bd3c720. The later commit adds only the phase marks of the
+Icarus bench, which the model bench leaves off, and gives the same figures at
+tt to every digit. The figures
 are given below (first phase, then second). hbridge, lvlshift and rgc_sink
 are extracted, dac6 and discharge are schematics.
 
