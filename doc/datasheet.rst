@@ -342,10 +342,64 @@ i_overhead                  A           supply current beyond the load current
 As in the transistor benches, a cathodic current is negative in i_load. The
 model reads its parameters at time zero from the text file named by the
 plusarg ``+params=FILE``, one name and value to a line with ``#`` comments,
-and without it uses the nominal values written in the model. The command
-bench ``model`` writes that file from block simulations at each corner, runs
-the model with it, and compares the model's phase charge with a transistor
-pulse. Its figure is the row model_agreement of section 3.
+and every parameter must be given. Without the plusarg it uses the nominal
+design values written in the model, which the sequencer's own bench uses.
+The parameters are listed below.
+
+==========================================  ===============================================
+Parameters                                  Term
+==========================================  ===============================================
+dac_weight0 to dac_weight5, dac_zero        bit weights and code-0 output, A per A of iref
+sink_ratio, sink_slope, sink_vref           1:10 mirror and its output conductance
+sink_compliance                             lowest SNK at which the sink holds its current
+top_resistance, bottom_resistance           switches of a diagonal
+dummy_resistance, discharge_resistance      dummy leg and discharge switch
+dac_on_delay, dac_on_tau, dac_off_*         DAC enable and disable
+first_on_*, first_off_*                     first phase onset, FIRST to GAP
+second_on_*, second_off_*                   GAP to SECOND, SECOND to TAIL
+overhead_idle, overhead_dac                 supply current beyond the load, A per A of iref
+gain_cathodic, gain_anodic                  scale of each diagonal's current, 1 from the bench
+==========================================  ===============================================
+
+The model bench ``model`` writes the file ``model_parameters.txt`` in its run
+folder from block simulations at its corner: dac6 with the sink, SNK held by
+a source, and the discharge switch (``model/dac_block.sp``), and the bridge
+with its level shifters and control buffers, fed by the sink into 1 kOhm
+(``model/bridge_block.sp``). Each delay and time constant is fitted so that
+the model moves the same charge at its edge as the block. The bench then runs
+the sequencer with the model for pulses of width 20 and 100, and the stage
+of the pulse bench at width 20. Its figures are model_agreement, the error
+of the model's phase charge against the transistors at width 20, and
+model_function, the model's phase charge at width 100 (section 3).
+
+A system bench takes the model as below, with a parameter file from a run of
+the model bench at the corner wanted
+(``signoff sim signoff/torvel.toml model --corner tt --samples 0 --out
+build/model`` writes ``build/model/spec/model/tt/model_parameters.txt``).
+
+::
+
+    iverilog -g2012 -o system.vvp rtl/stim_seq.sv model/stim_core_rn.sv system_tb.sv
+    vvp -n system.vvp +params=build/model/spec/model/tt/model_parameters.txt
+
+The model updates at its own events. After each edge it refreshes at
+growing steps until the edge has settled, and then every 10 us while
+current flows, so i_load is exact within a phase while q_load and v_cap may
+be up to 10 us old between events. A control that is X or Z counts as 0.
+The SAFE detector, the level shifters' thresholds, noise, mismatch and
+leakage are not modelled.
+
+Two records too long for CI were made with the model at tt (design notes,
+section 9.4, commit ec09f18). Every code in both polarities lies within
+0.0018 LSB of the codes bench. A train of 2,000 pulses at 2 kHz (1 s) with
+the phase charges of the pulse bench leaves a DC current of 1.22 nA in a
+1 kOhm electrode, and 0.0006 nA with 400 nF in series and the passive
+discharge, against less than 6 nA reported by Sit and Sarpeshkar in "A
+Low-Power Blocking-Capacitor-Free Charge-Balanced Electrode-Stimulator Chip
+With Less Than 6 nA DC Error for 1-mA Full-Scale Stimulation". The phase
+charges differ by 0.61 pC of 117 nC, a difference of 5e-6 at the pulse
+bench's relative tolerance of 1e-3, so that record gives the order of the
+imbalance rather than its value.
 
 8. What was not run
 ===================

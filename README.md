@@ -15,7 +15,11 @@ is a g5v0d10v5 transistor or a kit resistor or capacitor. VDDH is 3.0 V to
 85 C. The core (hbridge, lvlshift and rgc_sink) is drawn by one klayout.db
 script, and every row of the sign-off is judged with the three blocks
 extracted from their layout; dac6, discharge and the control buffers are
-simulated from their schematics.
+simulated from their schematics. A real-number SystemVerilog model of the
+stage takes its parameters from block simulations at each corner and is held
+against a transistor pulse. The sequencer has a self-checking bench around
+the model and a reset test in Icarus, and goes through the stock OpenROAD
+flow on sky130_fd_sc_hd. The IP's datasheet is `doc/datasheet.rst`.
 
 ## 1. Block diagram
 
@@ -157,7 +161,40 @@ views below are made by `make views`.
 ![lvlshift](doc/layout_lvlshift.png)
 ![rgc_sink](doc/layout_rgc_sink.png)
 
-## 5. Commands
+## 5. Model and sequencer
+
+`model/stim_core_rn.sv` is a real-number model of stim_core for Icarus, with
+the stage's ports and its supplies, reference and electrodes as real
+numbers. It holds the DAC's bit weights, the 1:10 ratio with the sink's
+output conductance and compliance, the switches' resistances, a delay and a
+time constant at each handover, the overhead current and the discharge
+switch. The bench `model` (`model/bench.py`) runs dac6 with the sink and the
+bridge with its level shifters at each corner, writes the model's parameters
+from them, runs the sequencer with the model for pulses of width 20 and 100,
+and runs the stage at width 20. It prints the model's error in phase charge
+against the transistors (row model_agreement at tt, and a stretch row at
+every corner) and the model's own phase charge at width 100 (row
+model_function, the stage's own, with the limits of function_typical).
+Section 9 of the design notes gives the parameters and the records too long
+for CI, `make model-codes` (every code in both polarities against the codes
+bench) and `make model-train` (1 s of pulses at 2 kHz, the DC current left in
+the electrode).
+
+The sequencer's own benches are command benches of `signoff/torvel.toml` with
+no corner. `seq` (`tests/rtl/seq_tb.sv`) runs stim_seq with the model at its
+nominal parameters and checks every phase length and switch state of the
+operation table, the settings at their limits, trig held, repeated and
+arriving during a pulse, and a reset in every phase, after which the
+electrode's charge returns to zero. `seq_reset` starts from unknown inputs,
+resets, and counts the unknown outputs. `flow` (`flow/run.sh`) takes
+`rtl/stim_seq.sv` through the stock flow in `FLOW_HOME` on sky130hd with a
+50 MHz clock, then times the routed block at the slow and fast Liberty
+corners one at a time with a 5% derate. The routed block is shown below
+(`make flow-view`).
+
+![Routed sequencer](doc/flow_stim_seq.png)
+
+## 6. Commands
 
 The main job runs one full-scale pulse at typical from reset, with the
 sequencer in ngspice through d_cosim and Icarus, and plots the load current and
@@ -183,9 +220,12 @@ The other targets are:
 | `make views` | draws `doc/layout_*.png` from that GDS |
 | `make pulse-codes` | the pulse at codes 1, 32 and 63, typical |
 | `make crossings` | the stage's benches at the crossings of the specification's ranges, outside CI (design notes section 8) |
+| `make seq`, `make seq-reset` | the sequencer's self-checking bench and reset test in Icarus |
+| `make flow`, `make flow-view` | the sequencer through the OpenROAD flow in `build/flow`, and `doc/flow_stim_seq.png` from it |
+| `make model-codes`, `make model-train` | records of the model, outside CI (design notes section 9.4) |
 | `make curves` | the curves of the datasheet at typical, outside CI (`make -j2 curves` runs two benches at once) |
 | `make tables` | the results tables of the datasheet and of section 3 from one run's `values.csv` (`VALUES`, `RUN` and `COMMIT` name it) |
-| `make test` | tests of the measurement code, the curve figures, the results tables, the latch check and the sequencer's trigger cases |
+| `make test` | tests of the measurement code, the model's parameter extraction, the flow's figures, the curve figures, the results tables, the latch check, the sequencer's trigger cases and its reset test |
 | `make signoff` | `signoff run signoff/torvel.toml`, the stage's sign-off |
 
 `.ci/run` installs what it uses, builds, runs `make test`, prints
@@ -193,18 +233,19 @@ The other targets are:
 `signoff/`, and prints its own CPU time last. `PYTHON_EXE` names the Python
 with the klayout module (`python3` where unset).
 
-## 6. Tools
+## 7. Tools
 
 The project needs ngspice 45 with its XSPICE code models (d_cosim and the
 Icarus shim), Icarus Verilog, Magic and Netgen for extraction and LVS,
-KLayout with its Python module, the SKY130 PDK under `PDK_ROOT`, Python 3
-with NumPy, Matplotlib and pytest, and `signoff`, the sign-off command of the
+KLayout with its Python module, the SKY130 PDK under `PDK_ROOT`,
+OpenROAD and Yosys (with its slang front end) and the OpenROAD flow scripts
+under `FLOW_HOME`, Python 3 with NumPy, Matplotlib and pytest, and `signoff`, the sign-off command of the
 project. `.ci/run` installs the Python packages and checks for the rest. The
 last line of `signoff run` is the verdict, and only SIGNOFF PASS is signed
 off. SIGNOFF OPEN means that every failing item is on the list of open items,
 `signoff/pending`, which CI prints.
 
-## 7. Repository
+## 8. Repository
 
 The repository is arranged as below.
 
@@ -212,8 +253,10 @@ The repository is arranged as below.
 |---|---|
 | `spice/` | one subcircuit a file: `dac6`, `rgc_sink`, `hbridge`, `lvlshift`, `discharge`, `stim_core` |
 | `rtl/` | `stim_seq.sv` and its d_cosim wrapper |
+| `model/` | the real-number model, its Icarus benches, the block decks and scripts of the model bench, and the records |
+| `flow/` | the OpenROAD flow script of the sequencer, its configuration, constraints and timing script |
 | `layout/` | the klayout.db script of the drawn core: `core.py`, the drawing functions, one placement module a block, and the views |
 | `benches/` | ngspice decks of the stage (`codes`, `compliance`, `rout`, `loop`, `pulse`, `supply`, `reset`, and `psrr`, `load` and `zout` with no row) and of each drawn block alone, their shared includes, the sequencer run that the reset bench replays, `measure.py`, and the plot scripts |
 | `signoff/` | `torvel.toml`, the locked `torvel.limits.toml`, one configuration a drawn block, the crossing corners, and `pending` |
-| `tests/` | tests of the measurement code, the supply figures, the latch check and the sequencer's trigger cases, their cases, and the planted faults (two in the sink: its pair's inputs swapped in schematic and layout, and its pair's n-well tied to the tail in the layout alone) |
+| `tests/` | tests of the measurement code, the model, the flow's figures, the tables and curves, the supply figures and the latch check, the sequencer's Icarus benches (`tests/rtl/`), their cases, and the planted faults: the sink's pair's inputs swapped in schematic and layout, its n-well tied to the tail in the layout alone, the MSB's steering pair of dac6 swapped, and DAC_EN falling with SECOND in the sequencer |
 | `doc/` | datasheet, its results table and the script that writes it, design review, design notes and plots |
