@@ -175,6 +175,24 @@ seen in IDLE counts. A trig held high through reset starts nothing either.
 One pulse lasts 16 + 2 width + gap + 2 + dis_len cycles from ARM to IDLE
 (with a gap of at least 1).
 
+4.3 Sequencer implementation
+----------------------------
+
+The sequencer is taken through the stock OpenROAD flow on sky130_fd_sc_hd by
+``flow/run.sh`` (bench ``flow``). The flow repairs timing at the slow
+(ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners together,
+with a hold margin of 0.1 ns. The constraints use a 50 MHz clock in place of
+the 1 MHz of the stage, so that the slack measures the logic, and a 5%
+derate. trig is a false path into its synchroniser, and the settings have no
+hold check, because they are still while a pulse runs. After routing, the
+block is timed at each corner alone with the flow's parasitics, and the
+worst setup and hold slack and the violations left by the detailed router
+are the rows flow_setup, flow_hold and flow_routed of section 3. The routed
+block is shown below.
+
+.. image:: flow_stim_seq.png
+   :width: 500
+
 5. Curves
 =========
 

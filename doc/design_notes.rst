@@ -1424,6 +1424,13 @@ detailed routing take about four fifths of it. A trial at 20% utilization
 still started detailed routing from 221 violations, so the floorplan is not
 what costs the time.
 
+With the settings' hold check gone, the utilization went back to 40%, as in
+the kit's own example design. Two runs of ``flow/run.sh`` side by side on
+the flow of commit 33b4165, at 30% and 40%, took 433 and 361 CPU s and gave 11.972 ns and
+11.733 ns of setup slack (slow), 0.096 ns and 0.100 ns of hold slack (fast),
+and no violation left. Pin access takes 83 CPU s in global routing and again
+in detailed routing, whatever the floorplan.
+
 10.5 Phase charge of a one-cycle phase
 --------------------------------------
 

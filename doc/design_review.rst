@@ -9,8 +9,7 @@ The plan of the stage was reviewed against the specification before any
 circuit was designed, and a second reading of the plan followed. Both worked
 by hand through concrete cases. Each finding below was fixed in the plan or in
 the design. The table gives the failing case, its severity, the fix, and the
-test or run that covers it. "Not yet built" marks a test whose part comes in a
-later step. Every such part is listed in ``signoff/pending``.
+test or run that covers it.
 
 2. Findings of the first review
 ===============================
@@ -69,8 +68,9 @@ The findings of the first review of the plan are summarised below.
      - DIS is high in reset and IDLE, and the discharge switch opens at ARM.
      - ``rtl/stim_seq.sv`` (reset value of dis). ``benches/reset.sp`` at
        every corner, a reset in GAP with a 1 kOhm and 400 nF electrode (row
-       reset_residue). Sequencer bench with reset in each phase: not yet
-       built.
+       reset_residue). The sequencer's bench ``seq`` resets in ARM, FIRST,
+       GAP, SECOND, TAIL and DISCHARGE, with the model's 400 nF electrode
+       (row sequencer_bench).
    * - R6
      - A four-unit reference diode, or one built with m, takes most of the
        random share of row (1).
@@ -93,14 +93,16 @@ The findings of the first review of the plan are summarised below.
      - minor
      - A gap of zero runs as one cycle.
      - ``rtl/stim_seq.sv``; ``tests/test_trig.py`` runs a gap of 0 and checks
-       that no two switches of a leg or diagonal overlap.
+       that no two switches of a leg or diagonal overlap, and ``seq`` checks
+       it at gap 0, 1 and 255 (row sequencer_bench).
    * - R9
      - DAC_EN fell on the edge that ends SECOND, so the DAC turned off while a
        diagonal still carried the current.
      - minor
      - TAIL lasts two cycles, with DAC_EN high in the first.
-     - Pulse bench, net_charge_pct. Sequencer check that DAC_EN never moves
-       while a diagonal is on: not yet built.
+     - Pulse bench, net_charge_pct. ``seq`` checks that DAC_EN never moves
+       while a diagonal is on (row sequencer_bench), and the planted fault
+       ``dac_off_with_second`` fails it.
    * - R10
      - The IREF pin follows VDDH, so a 10 MOhm bench source raises full
        scale by several percent.

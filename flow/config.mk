@@ -29,7 +29,7 @@ export HOLD_SLACK_MARGIN = 0.1
 # Floorplan and run
 # ----------------------------------------------------------------------------
 
-export CORE_UTILIZATION = 30
+export CORE_UTILIZATION = 40
 export PLACE_DENSITY    = 0.55
 
 export NUM_CORES = 2
