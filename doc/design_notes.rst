@@ -1389,8 +1389,9 @@ still gave no unknown output. With rst_n unknown, Icarus runs the else branch
 of each register, and the case default of the next-state logic turns an
 unknown state into IDLE, so those edges cleaned a register that the reset
 misses. rst_n now falls 200 ns into the run, before the first rising edge,
-and the same copy (``tests/cases/stim_seq_busy_unreset.sv``) gives one
-unknown output, busy, as ``tests/test_seq_reset.py`` requires.
+and the same slip (``tests/cases/busy_unreset.patch``, applied to a copy of
+the sequencer) gives one unknown output, busy, as ``tests/test_seq_reset.py``
+requires.
 
 10.3 Yosys's own reader
 -----------------------

@@ -2,14 +2,7 @@
 # ----------------------------------------------------------------------------
 # bench.py  model bench: block runs, model pulses, transistor pulse
 # ----------------------------------------------------------------------------
-"""Command of the model bench, run by signoff at each corner.
-
-The blocks run at the corner through $SIGNOFF_HEADER and $SIGNOFF_NETLIST and
-give the model's parameters. The sequencer then drives the model in Icarus
-for a pulse of width 20 and one of width 100, and the stage of the pulse
-bench runs one pulse of width 20. Each phase's charge is taken by the pulse
-measurement of benches/measure.py. Everything is written in $SIGNOFF_DIR.
-"""
+"""Command of the model bench, run by signoff at each corner."""
 
 import os
 import re

@@ -24,7 +24,16 @@ def run(top, totals, sources, work):
 
 
 def test_output_left_out_of_reset_is_counted(tmp_path):
-    done = run("seq_reset_tb", "unknown_outputs", [ROOT / "tests/cases/stim_seq_busy_unreset.sv", BENCH], tmp_path)
+    if shutil.which("patch") is None:
+        pytest.fail("patch is not on PATH")
+    copy = tmp_path / "rtl"
+    copy.mkdir()
+    shutil.copy(ROOT / "rtl/stim_seq.sv", copy)
+    subprocess.run(["patch", "-s", "-p1", "-d", tmp_path, "-i", ROOT / "tests/cases/busy_unreset.patch"],
+                   check=True, capture_output=True, text=True)
+    line = "busy   <= 1'b0;"
+    assert (copy / "stim_seq.sv").read_text().count(line) == (ROOT / "rtl/stim_seq.sv").read_text().count(line) - 1
+    done = run("seq_reset_tb", "unknown_outputs", [copy / "stim_seq.sv", BENCH], tmp_path)
     assert done.returncode == 0, done.stdout + done.stderr
     assert re.findall(r"(?m)^unknown_outputs = (\d+)$", done.stdout) == ["1"], done.stdout
     assert re.search(r"(?m)^unknown busy ", done.stdout), done.stdout
