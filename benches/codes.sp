@@ -56,6 +56,10 @@ ec_bot_b b_bot_b 0 u_bot_b 0 {vddl}
 * skipped.
 .option noopiter
 
+* KLU: the transient runs take about a quarter less CPU than with Sparse
+* 1.3 (design notes, CI cost)
+.option klu
+
 .control
 * Points of each source: step 0 is code 1 from the start, steps 1 to 62 the
 * codes 2 to 63, step 63 the anodic full scale. Step n starts at (n - 0.5) *

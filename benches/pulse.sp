@@ -82,6 +82,10 @@ adac [q_d5 q_d4 q_d3 q_d2 q_d1 q_d0 q_dac_en q_top_a q_top_b q_bot_a q_bot_b
 * within 1% of a run at 1e-4 and 20 ns.
 .option reltol=1e-3
 
+* KLU: the transient runs take about a quarter less CPU than with Sparse
+* 1.3 (design notes, CI cost)
+.option klu
+
 .control
 * The run lasts 70 us and two widths, 270 us at width 100
 let stop = 70e-6 + 2e-6 * width

@@ -32,6 +32,10 @@ adac [q_d5 q_d4 q_d3 q_d2 q_d1 q_d0 q_dac_en q_top_a q_top_b q_bot_a q_bot_b
 * Run
 * ----------------------------------------------------------------------------
 
+* KLU: the transient runs take about a quarter less CPU than with Sparse
+* 1.3 (design notes, CI cost)
+.option klu
+
 * The decay is read 0.5 ms and 1.5 ms after the reset for its time
 * constant, and 3 ms after it for what is left.
 .control

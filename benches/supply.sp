@@ -46,6 +46,10 @@ rload ela elb 1k
 * Run
 * ----------------------------------------------------------------------------
 
+* KLU: the transient runs take about a quarter less CPU than with Sparse
+* 1.3 (design notes, CI cost)
+.option klu
+
 .control
 save v(ela) v(elb) v(xdut.safe) v(vddh) v(vddl)
 tran 50n 2400u 0 2u

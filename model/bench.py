@@ -7,6 +7,7 @@
 import os
 import re
 import resource
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -17,6 +18,7 @@ sys.path.insert(0, str(ROOT / "model"))
 import extract  # noqa: E402
 from measure import MeasureError, pulse_figures, wrdata_signals  # noqa: E402
 
+COSIM = ROOT / "build" / "rtl" / "stim_seq_cosim.vvp"
 MODEL_SOURCES = ["rtl/stim_seq.sv", "model/stim_core_rn.sv", "model/pulse_tb.sv"]
 SHORT_WIDTH = 20
 FULL_WIDTH = 100
@@ -58,7 +60,9 @@ def ngspice(deck, folder):
     log = deck.with_suffix(".log").name
     seconds = run(["ngspice", "-b", deck.name], folder, log)
     text = (folder / log).read_text(errors="replace")
-    errors = [line for line in text.splitlines() if re.match(r"\s*(error|fatal)", line, re.IGNORECASE)]
+    errors = [line for line in text.splitlines()
+              if re.match(r"\s*(error|fatal)", line, re.IGNORECASE)
+              or "Unable to open" in line or "mismatched XSPICE/co-simulator" in line]
     if errors:
         raise BenchError(f"{deck.name}: {errors[0].strip()}")
     if "Compatibility modes selected: hs a" not in text:
@@ -95,12 +99,17 @@ def pulse_deck(folder, header, netlist, cells, width):
     replacements = [
         (r"^\.include stage\.inc$", f".include {ROOT / 'benches' / 'stage.inc'}"),
         (r"^\.param width=100$", f".param width={width}"),
-        (r"\$ROOT", str(ROOT)),
+        (r"\$ROOT/build/rtl/stim_seq_cosim\.vvp", COSIM.name),
     ]
     for pattern, value in replacements:
         text, count = re.subn(pattern, lambda _: value, text, flags=re.MULTILINE)
         if count == 0:
             raise BenchError(f"benches/pulse.sp has no line that matches {pattern}")
+    # ngspice lowercases the path in sim_args, so the sequencer is copied
+    # beside the deck and named without a folder
+    if not COSIM.is_file():
+        raise BenchError(f"{COSIM}: no such file (make rtl builds it)")
+    shutil.copy(COSIM, folder / COSIM.name)
     lines = text.splitlines()
     deck = folder / f"pulse_width{width}.sp"
     deck.write_text("\n".join([lines[0], f".include {header}", f".include {netlist}", cells] + lines[1:]) + "\n")

@@ -343,3 +343,20 @@ def test_anodic_full_scale_is_read_from_the_codes_log(tmp_path):
     (tmp_path / "run.log").write_text("ifs_ma = 1.17305\n")
     with pytest.raises(records.RecordError):
         records.anodic_full_scale(tmp_path / "run.log")
+
+
+# ----------------------------------------------------------------------------
+# Transistor pulse of the model bench
+# ----------------------------------------------------------------------------
+
+def test_pulse_deck_names_the_sequencer_without_a_folder(tmp_path):
+    # ngspice lowercases sim_args, so a run folder with capitals lost the sequencer
+    import bench
+
+    folder = tmp_path / "Run"
+    folder.mkdir()
+    deck = bench.pulse_deck(folder, "header.spice", "cells.spice", "", 20)
+    model = [line for line in deck.read_text().splitlines() if line.startswith(".model sequencer")]
+    assert model and all('sim_args=["stim_seq_cosim.vvp"]' in line for line in model), model
+    assert (folder / "stim_seq_cosim.vvp").is_file()
+    assert re.search(r"(?m)^\.param width=20$", deck.read_text())
