@@ -694,16 +694,27 @@ is the transient: 1,406 time points and 8,090 Newton iterations. With the
 default Sparse 1.3 solver, device evaluation took 60 s, factoring 19 s and
 solving 9 s of it, on the loaded machine.
 
-The stage's configuration now selects KLU (``[spice] options``). Run side by
-side on the same deck, the codes bench took 56 s of CPU with KLU against 79 s
-with Sparse 1.3, with 8,005 against 8,090 iterations, factoring in 3.8 s and
-solving in 1.1 s. Every figure of a run of ``signoff sim`` with KLU matched
+Run side by side on the same deck, the codes bench took 56 s of CPU with KLU
+against 79 s with Sparse 1.3, with 8,005 against 8,090 iterations, factoring
+in 3.8 s and solving in 1.1 s. Every figure of a run of ``signoff sim`` with KLU matched
 the whole run of commit 7bd34d4 to the printed digits or within the noise
 of the solve (below 1e-6 LSB in the codes, 2e-6 % in the compliance):
 codes at tt, ss_cold and ff_hot with samples 1 and 2 at ff_hot, compliance,
 rout, loop, pulse, supply and reset at tt. Device bypass (``bypass=1``)
 took a further 9% off the codes bench but moved its currents in the seventh
 digit, and was not taken.
+
+A first cut selected KLU for every bench of the stage through the
+configuration's ``[spice] options``. In CI on a clean clone of commit 6913220
+the operating points of the compliance and rout benches then failed gmin
+stepping and converged only by ngspice's transient fallback, and signoff
+noted it: those 13 runs took 103 s and 105 s each, against 15 s and 16 s with
+Sparse 1.3 in the run of commit 7bd34d4. The loop bench was slower with KLU
+too. Four benches run side by side at tt on commit 6913220, once with KLU and
+once without, took 108 s and 144 s (pulse), 80 s and 111 s (reset), 90 s and
+129 s (supply), and 72 s and 49 s (loop at -20 C), with the same figures. KLU
+is therefore selected in the decks of the four transient benches (codes,
+pulse, reset and supply) and nowhere else.
 
 The number of time points is set by the step control, not by the circuit:
 each code edge takes 21 to 25 time points whether one bit changes or six, as
@@ -1363,6 +1374,14 @@ calls of small functions, and a 1 s train at 2 kHz took 146 s. The controls
 are now sampled once an event, and the results are refreshed every 10 us
 while current flows instead of every 1 us. The same train takes 29 s, of
 which the 1 MHz clock and the sequencer take about 10 s.
+
+In CI on a clean clone of commit 6913220 the model bench gave no value: the
+transistor pulse ran without its sequencer and the bench stopped at finding
+no phase. The bench had written the sequencer's path into the d_cosim model
+line, and ngspice lowercases that line, so the clone's folder
+(``/tmp/ci5.TjLG``) was not found. ngspice only warned of it. The bench now
+copies the sequencer beside its deck and names it without a folder, fails on
+that warning, and ``tests/test_model.py`` checks the deck it writes.
 
 The first bridge block ran 12 us with Gear at a relative tolerance of 1e-4
 and took 44.6 s. It now runs 4.5 us with the trapezoidal rule at 1e-3, the
