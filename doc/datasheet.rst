@@ -104,8 +104,9 @@ ff_hot      ff        3.6 V   1.98 V  low                    85 C
 
 The results of the sign-off are given below, one line for each row of the
 locked limits and of the stage's own, which are the rows from
-supply_safe_current to reset_residue. A row marked not run has no bench yet
-and stands in the list of open items (section 8).
+supply_safe_current to reset_residue, model_function and
+model_agreement_corners. They come from the whole sign-off of ``.ci/run`` on
+a clean clone of commit e315096, which ended SIGNOFF PASS with every row met.
 
 .. include:: datasheet_results.rst
 
@@ -422,20 +423,22 @@ imbalance rather than its value.
 8. What was not run
 ===================
 
-The rows below stand in the list of open items and were not run in the
-sign-off of section 3.
+Every row of section 3 was run in the sign-off named there. The runs and
+checks below were not part of it.
 
-===================================  ================================================================
-Rows                                 Bench not yet in the run
-===================================  ================================================================
-model_agreement                      the real-number model of section 7 against a pulse
-sequencer_bench, sequencer_checks    the self-checking bench of the sequencer around the model
-sequencer_reset                      the reset test of the sequencer in Icarus
-flow_setup, flow_hold, flow_routed   the sequencer through the stock OpenROAD flow on sky130_fd_sc_hd
-===================================  ================================================================
-
-The whole CI run takes more than its budget of 150 CPU minutes, and the list
-of open items records it. The curves of section 5 are runs at tt alone,
-without mismatch and outside CI. The supply rejection and the load sweep
-have no row. The electrical characteristics hold no noise figure, because no
-noise analysis was run.
+- Mismatch is run only where a row asks for it: 30 fixed-seed samples at
+  each corner of the codes bench (rows fs_current_mismatch and dnl). The
+  other benches run the nominal devices.
+- dac6, discharge and the control buffers are simulated from their
+  schematics with estimated wire loads, because only the core (hbridge,
+  lvlshift and rgc_sink) is drawn.
+- The curves of section 5 are single runs at tt, without mismatch and
+  outside CI. The supply rejection, the load sweep and the output impedance
+  against frequency have no row.
+- The runs at the crossings of the specification's ranges (slow and cold,
+  fast and hot at low supply, passives against transistors) were last made
+  on commit 1c43159 (design notes, section 8), before the codes bench became
+  a transient, and were not repeated.
+- The model's records (section 7) were run once, outside CI, at tt.
+- No noise analysis was run, so the electrical characteristics hold no
+  noise figure.

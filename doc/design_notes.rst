@@ -720,6 +720,16 @@ The number of time points is set by the step control, not by the circuit:
 each code edge takes 21 to 25 time points whether one bit changes or six, as
 the step doubles from the 1 ns edge up to 20 us. A Gray-code order of the
 codes would therefore not shorten the run.
+
+``.ci/run`` now runs two sign-off runs at once, as a 2-core machine would,
+because runs that share the machine take more CPU time each. On a clean clone
+of commit e315096, with the model bench, the sequencer's benches and its flow
+added, the whole ``.ci/run`` took 140.0 CPU minutes (4,148 s for the stage's
+sign-off on 8 cores), within the budget of 150. The 93 code sweeps took 62 s
+each on average, against 95 s in the run of commit d111795, and ``ci_time``
+has left ``signoff/pending``. The run before it, of commit 6913220, had
+selected KLU for every bench and took 151.2 CPU minutes with the model bench
+failing early.
 =========
 
 The core blocks hbridge, lvlshift and rgc_sink are drawn by

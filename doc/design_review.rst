@@ -184,11 +184,11 @@ The review of the whole stage at typical found the cases below.
      - The pulse's clock is digital, at reltol 1e-3 (design note 6.2). Each
        code is a DC point reached by a step in time with the Gear method,
        without the control buffers; no bench loads its deck twice; the reset
-       bench replays the sequencer run in Icarus; CI runs four at once
-       (design notes 6.4 and 6.5).
-     - ``.ci/run`` prints its CPU time last: 166.2 CPU minutes on a clean
-       clone of commit 7bd34d4 (README, Results), still above 150, so
-       ``ci_time`` stays in ``signoff/pending``.
+       bench replays the sequencer run in Icarus; the four transient
+       benches use KLU; CI runs two at once (design notes 6.4 to 6.6).
+     - ``.ci/run`` prints its CPU time last: 140.0 CPU minutes on a clean
+       clone of commit e315096, with the model, the sequencer's benches and
+       its flow (README, Results).
    * - V2
      - Both electrodes float near 0 V through ARM, so when the first top
        switch closes ELA's capacitance charges through the load: 1.53 mA
