@@ -442,3 +442,7 @@ checks below were not part of it.
 - The model's records (section 7) were run once, outside CI, at tt.
 - No noise analysis was run, so the electrical characteristics hold no
   noise figure.
+- Two findings stand in the list of open items, ``signoff/pending``, and
+  were not looked into: the extraction of the drawn bridge is not repeatable
+  to the last femtofarad (design notes, section 11.5), and the load current
+  overshoots for a few nanoseconds at each SAFE release (section 5.7).
