@@ -27,7 +27,15 @@ def write(name, draw, folder):
     for cell in list(layout.each_cell()):
         if cell.cell_index() != canvas.cell.cell_index():
             cell.delete()
-    layout.write(str(folder / f"{name}.gds"))
+    layout.write(str(folder / f"{name}.gds"), options())
+
+
+def options():
+    """GDS written without time stamps, so that a build repeats byte for byte."""
+    save = db.SaveLayoutOptions()
+    save.format = "GDS2"
+    save.gds2_write_timestamps = False
+    return save
 
 
 def main():

@@ -214,7 +214,9 @@ class Block:
         use = {}
         for index, row in enumerate(self.rows):
             group = index - 1 if row.down else index
-            for net in set(pin.net for pin in row.pins):
+            # nets in the order of their pins, so that the trunks, and so
+            # the geometry, never follow the hash seed of a set
+            for net in dict.fromkeys(pin.net for pin in row.pins):
                 if group not in use.setdefault(net, []):
                     use[net].append(group)
         nets = [net for net in use if len(use[net]) > 1 or net in trunk_nets or net in left or net in both]
