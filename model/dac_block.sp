@@ -40,7 +40,7 @@ bd4_b  d4_b  0 v = {vdd} * (1 - v(u_d4))
 bd5_b  d5_b  0 v = {vdd} * (1 - v(u_d5))
 
 xdac   vddh vddl 0 iref en en_b d0 d1 d2 d3 d4 d5 d0_b d1_b d2_b d3_b d4_b d5_b
-+      iout_dac vbp vbn safe dac6
++      iout_dac vbp vbn safe safe_l dac6
 viout  iout_dac iout 0
 xsink  vddh 0 iout snk vbp rgc_sink
 

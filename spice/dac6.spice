@@ -3,7 +3,7 @@
 * ----------------------------------------------------------------------------
 
 .subckt dac6 VDDH VDDL VSS IREF EN EN_B D0 D1 D2 D3 D4 D5
-+ D0_B D1_B D2_B D3_B D4_B D5_B IOUT VBP VBN SAFE
++ D0_B D1_B D2_B D3_B D4_B D5_B IOUT VBP VBN SAFE SAFE_L
 
 * ----------------------------------------------------------------------------
 * Reference diode and VBP
@@ -195,6 +195,14 @@ xi1p      TRIP_B   SENSE    VDDH     VDDH     sky130_fd_pr__pfet_g5v0d10v5 w=0.4
 xi1n      TRIP_B   SENSE    VSS      VSS      sky130_fd_pr__nfet_g5v0d10v5 w=0.42  l=2    ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xi2p      SAFE     TRIP_B   VDDH     VDDH     sky130_fd_pr__pfet_g5v0d10v5 w=2     l=0.5  ad=0.58 as=0.58 pd=4.58 ps=4.58  $ drives about 200 fF of resets
 xi2n      SAFE     TRIP_B   VSS      VSS      sky130_fd_pr__nfet_g5v0d10v5 w=1     l=0.5  ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* SAFE at VDDL levels, the sequencer's reset
+* The PMOS sit in an n-well of their own on VDDL. On a VDDH well the body
+* effect would leave them barely on at the release point of VDDL.
+xsl1p     SAFEL_B  SAFE     VDDL     VDDL     sky130_fd_pr__pfet_g5v0d10v5 w=1     l=0.5  ad=0.29 as=0.29 pd=2.58 ps=2.58  $ off with SAFE at VDDH above its source
+xsl1n     SAFEL_B  SAFE     VSS      VSS      sky130_fd_pr__nfet_g5v0d10v5 w=0.42  l=0.5  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsl2p     SAFE_L   SAFEL_B  VDDL     VDDL     sky130_fd_pr__pfet_g5v0d10v5 w=2     l=0.5  ad=0.58 as=0.58 pd=4.58 ps=4.58  $ a few ns into the sequencer's reset tree
+xsl2n     SAFE_L   SAFEL_B  VSS      VSS      sky130_fd_pr__nfet_g5v0d10v5 w=1     l=0.5  ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ----------------------------------------------------------------------------
 * Wire loads (estimates)

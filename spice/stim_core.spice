@@ -3,14 +3,14 @@
 * ----------------------------------------------------------------------------
 
 .subckt stim_core VDDH VDDL VSS IREF ELA ELB D0 D1 D2 D3 D4 D5 DAC_EN
-+ TOP_A TOP_B BOT_A BOT_B DUMMY DIS
++ TOP_A TOP_B BOT_A BOT_B DUMMY DIS SAFE_L
 
 * ----------------------------------------------------------------------------
 * Analog path
 * ----------------------------------------------------------------------------
 
 xdac   VDDH VDDL VSS IREF h_dac_en hb_dac_en h_d0 h_d1 h_d2 h_d3 h_d4 h_d5
-+      hb_d0 hb_d1 hb_d2 hb_d3 hb_d4 hb_d5 iout vbp vbn safe dac6
++      hb_d0 hb_d1 hb_d2 hb_d3 hb_d4 hb_d5 iout vbp vbn safe SAFE_L dac6
 xsink  VDDH VSS iout snk vbp rgc_sink
 xbridge VDDH VSS ELA ELB snk h_top_a h_top_b h_bot_a h_bot_b h_dummy hbridge
 xdis   VDDH VSS ELA ELB h_dis safe discharge
