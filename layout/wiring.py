@@ -20,6 +20,7 @@ TRUNK_WIDTH    = 0.60
 TRUNK_SPACE    = 0.40
 CHANNEL_MARGIN = 0.60
 DEVICE_GAP     = 0.50
+WIDE_PIN       = 0.50      # a pin this wide lands on its track through a via1 array
 
 
 class Pin:
@@ -31,11 +32,12 @@ class Pin:
 class Device:
     """A transistor waiting for its place in a row."""
 
-    def __init__(self, w, l, nf, nets, pad="right", first="s"):
+    def __init__(self, w, l, nf, nets, pad="right", first="s", riser=M1_WIDTH):
         self.w, self.l, self.nf = w, l, nf
         self.nets = nets
         self.pad = pad
         self.first = first
+        self.riser = riser
         self.drawn = None
 
     def width(self):
@@ -48,7 +50,7 @@ class Device:
         self.drawn = mos(canvas, kind, left, y, self.w, self.l, self.nf, pad=self.pad, first=self.first)
         pins = []
         for cx, low, high, role in self.drawn.stripes:
-            pins.append(Pin(cx, low, self.nets[role]))
+            pins.append(Pin(cx, low, self.nets[role], self.riser))
         px, py = self.drawn.gate
         pins.append(Pin(px, py - 0.16, self.nets["g"], 0.32))
         return pins
@@ -283,7 +285,7 @@ class Block:
             for pin in channel["pins"]:
                 ty0, ty1 = channel["tracks"][pin.net]
                 via_y = (ty0 + ty1) / 2
-                if pin.width >= 0.6:
+                if pin.width >= WIDE_PIN:
                     low, high = (ty0, pin.y) if pin.down else (pin.y, ty1)
                     canvas.rect("met1", pin.x - pin.width / 2, low, pin.x + pin.width / 2, high)
                     cut_array(canvas, "via1", pin.x - pin.width / 2, ty0, pin.x + pin.width / 2, ty1,
