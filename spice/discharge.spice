@@ -31,11 +31,4 @@ xngaten    GATEN     NOROUT    VSS       VSS       sky130_fd_pr__nfet_g5v0d10v5 
 xpgatep    GATEP     OROUT     VDDH      VDDH      sky130_fd_pr__pfet_g5v0d10v5  w=8     l=0.5  ad=2.32   as=2.32   pd=16.58   ps=16.58   $ PMOS gate of 200 um in a few ns
 xngatep    GATEP     OROUT     VSS       VSS       sky130_fd_pr__nfet_g5v0d10v5  w=8     l=0.5  ad=2.32   as=2.32   pd=16.58   ps=16.58   $ PMOS gate of 200 um in a few ns
 
-* ----------------------------------------------------------------------------
-* Wire loads (estimates)
-* ----------------------------------------------------------------------------
-
-cw_gaten  GATEN  VSS 20f
-cw_gatep  GATEP  VSS 20f
-
 .ends discharge
