@@ -42,7 +42,7 @@ views: layout
 # Main job: one full-scale pulse at typical, with its plot
 # ----------------------------------------------------------------------------
 
-pulse: rtl
+pulse: rtl layout
 	signoff sim $(CONFIG) pulse --corner tt --out $(BUILD)/pulse
 	$(PYTHON) benches/plot_pulse.py $(BUILD)/pulse doc/pulse_tt.png
 
@@ -57,7 +57,7 @@ pulse-codes: $(foreach code,$(PULSE_CODES),$(BUILD)/pulse_codes/code$(code).log)
 
 # The rows of a full-scale pulse are missed at the lower codes, so the exit
 # status of a run is not used; a run counts once it has printed its figures.
-$(BUILD)/pulse_codes/code%.log: rtl
+$(BUILD)/pulse_codes/code%.log: rtl layout
 	mkdir -p $(@D)
 	-signoff sim $(CONFIG) pulse --corner tt --at amp=$* --out $(BUILD)/pulse_codes/code$* > $@.part 2>&1
 	grep -q 'peak_ma=' $@.part
@@ -81,7 +81,7 @@ crossings: $(CROSSING_RUNS) $(CROSSING_PULSES)
 	! grep -l '^FAILED' $^
 
 # compliance and rout are held at VDDH 3.0 V, as their rows are
-$(BUILD)/crossings/%.log: $(BUILD)/rtl/stim_seq_cosim.vvp
+$(BUILD)/crossings/%.log: $(BUILD)/rtl/stim_seq_cosim.vvp | layout
 	mkdir -p $(@D)
 	bench=$$(echo $* | cut -d_ -f1); corner=$$(echo $* | cut -d_ -f2-); \
 	at=$$(case $$bench in compliance|rout) echo "--at vdd=3.0";; esac); \
@@ -89,7 +89,7 @@ $(BUILD)/crossings/%.log: $(BUILD)/rtl/stim_seq_cosim.vvp
 	  || echo "FAILED signoff sim $$bench --corner $$corner $$at"; } > $@ 2>&1
 
 # full-scale pulse into 1.8 kOhm at VDDH 3.0 V, where SNK steps most at a handover
-$(BUILD)/crossings/pulse1k8_%.log: $(BUILD)/rtl/stim_seq_cosim.vvp
+$(BUILD)/crossings/pulse1k8_%.log: $(BUILD)/rtl/stim_seq_cosim.vvp | layout
 	mkdir -p $(@D)
 	{ signoff sim $(CROSSINGS) pulse --corner $* --at rl=1800 --out $(BUILD)/crossings/pulse1k8_$* \
 	  || echo "FAILED signoff sim pulse --corner $* --at rl=1800"; } > $@ 2>&1
@@ -141,7 +141,7 @@ PARAMETERS := $(RECORDS)/model/spec/model/tt/model_parameters.txt
 CODES_RUN  := $(RECORDS)/codes/spec/codes/tt
 PULSE_RUN  := $(RECORDS)/pulse/spec/pulse/tt
 
-$(RECORDS)/%.log: $(BUILD)/rtl/stim_seq_cosim.vvp
+$(RECORDS)/%.log: $(BUILD)/rtl/stim_seq_cosim.vvp | layout
 	mkdir -p $(@D)
 	signoff sim $(CONFIG) $* --corner tt --samples 0 --out $(RECORDS)/$* > $@.part 2>&1
 	mv $@.part $@

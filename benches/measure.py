@@ -213,9 +213,32 @@ def pulse_figures(time, load, supply, clock, first, second, level, tail=10e-6):
     }
 
 
+def whole_pulse_figures(time, load, busy, level, first_on):
+    """Net charge through the load from ARM to the end of DISCHARGE, in pC.
+
+    busy rises as ARM begins and falls as DISCHARGE ends. The charge is
+    signed as the load current, from ELA to ELB, and so is the share of it
+    that flows in ARM, before the first phase starts at first_on.
+    """
+    start = crossings(time, busy, level, True)
+    stop = crossings(time, busy, level, False)
+    if start.size != 1 or stop.size != 1 or not start[0] < first_on < stop[0]:
+        raise MeasureError(f"expected one pulse on busy around the first phase, found {start.size} rising "
+                           f"and {stop.size} falling edges")
+    return {
+        "whole_net_charge_pc": [integral(time, load, start[0], stop[0]) * 1e12],
+        "arm_charge_pc": [integral(time, load, start[0], first_on) * 1e12],
+    }
+
+
 def pulse_command(arguments):
     time, (load, supply, clock, first, second) = wrdata_signals(arguments.data, 5)
     figures = pulse_figures(time, load, supply, clock, first, second, arguments.level)
+    if arguments.busy:
+        busy_time, (busy_load, busy) = wrdata_signals(arguments.busy, 2)
+        first_on = clock_edge_before(crossings(time, clock, arguments.level, True),
+                                     crossings(time, first, arguments.level, True)[0])
+        figures.update(whole_pulse_figures(busy_time, busy_load, busy, arguments.level, first_on))
     for name, values in figures.items():
         for value in values:
             print(f"{name} = {value:.6g}")
@@ -345,6 +368,7 @@ def main(argv=None):
     pulse = commands.add_parser("pulse", help="charge, settling and overhead of one pulse")
     pulse.add_argument("data")
     pulse.add_argument("--level", type=float, default=0.9, help="logic threshold of clock and controls, V")
+    pulse.add_argument("--busy", help="wrdata file of the load current and busy, for the whole pulse")
     pulse.set_defaults(run=pulse_command)
     supply = commands.add_parser("supply", help="SAFE thresholds and turn-off of the supply sequences")
     supply.add_argument("data")

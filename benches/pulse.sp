@@ -87,8 +87,9 @@ adac [q_d5 q_d4 q_d3 q_d2 q_d1 q_d0 q_dac_en q_top_a q_top_b q_bot_a q_bot_b
 .option klu
 
 .control
-* The run lasts 70 us and two widths, 270 us at width 100
-let stop = 70e-6 + 2e-6 * width
+* The run lasts 92 us and two widths, 292 us at width 100, so that it holds
+* the end of DISCHARGE (dis_len 50) at 285.5 us
+let stop = 92e-6 + 2e-6 * width
 let cycles = floor(stop / 1e-6) + 30
 echo "0 0s" > clock.txt
 let cycle = 0
@@ -100,10 +101,11 @@ repeat $&cycles
   let cycle = cycle + 1
 end
 
-save v(ela) v(elb) i(vddh) i(vddl) v(clk) v(c_bot_a) v(c_bot_b) v(xdut.snk) v(c_dummy) v(c_dis)
+save v(ela) v(elb) i(vddh) i(vddl) v(clk) v(c_bot_a) v(c_bot_b) v(xdut.snk) v(c_dummy) v(c_dis) v(busy)
 tran 2n $&stop 0 1u
 let load = (v(ela) - v(elb)) / rl
 let supply = -i(vddh) - i(vddl)
 wrdata pulse.dat load supply v(clk) v(c_bot_a) v(c_bot_b)
 wrdata pulse_plot.dat load v(xdut.snk) v(c_dummy) v(c_dis)
+wrdata pulse_busy.dat load v(busy)
 .endc

@@ -254,6 +254,66 @@ def test_pulse_file_round_trip(tmp_path, capsys):
     assert sum(line.startswith("edge_charge_pc = ") for line in printed) == 2
 
 
+# busy rises at ARM, 16 cycles before FIRST, and falls 50 cycles into IDLE
+ARM_START = 7.5e-6
+DISCHARGE_END = 285.5e-6
+
+
+def busy_of(time):
+    return np.where((time >= ARM_START + 2e-9) & (time < DISCHARGE_END + 2e-9), 1.8, 0.0)
+
+
+def test_whole_pulse_of_a_balanced_pulse_is_zero():
+    time, load, *_ = synthetic_pulse()
+    figures = measure.whole_pulse_figures(time, load, busy_of(time), 0.9, 23.5e-6)
+    assert figures["whole_net_charge_pc"][0] == pytest.approx(0, abs=1.0)
+    assert figures["arm_charge_pc"][0] == pytest.approx(0, abs=0.01)
+
+
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+def test_whole_pulse_counts_a_kick_at_arm_with_its_sign(sign):
+    time, load, *_ = synthetic_pulse(step=FINE)
+    # a triangle of 0.3 mA over 40 ns at ARM is 6 pC from ELA to ELB, or back
+    load += sign * triangle(time, 8e-6, 40e-9, 0.3e-3)
+    figures = measure.whole_pulse_figures(time, load, busy_of(time), 0.9, 23.5e-6)
+    assert figures["arm_charge_pc"][0] == pytest.approx(sign * 6.0, rel=0.02)
+    assert figures["whole_net_charge_pc"][0] == pytest.approx(sign * 6.0, abs=1.0)
+
+
+def test_whole_pulse_holds_the_discharge_but_not_what_follows():
+    time, load, *_ = synthetic_pulse(step=FINE)
+    # 2 pC in DISCHARGE counts, 7 pC after busy falls does not
+    load += triangle(time, 250e-6, 20e-9, 0.2e-3)
+    load -= triangle(time, 290e-6, 20e-9, 0.7e-3)
+    figures = measure.whole_pulse_figures(time, load, busy_of(time), 0.9, 23.5e-6)
+    assert figures["whole_net_charge_pc"][0] == pytest.approx(2.0, abs=1.0)
+    assert figures["arm_charge_pc"][0] == pytest.approx(0, abs=0.01)
+
+
+def test_whole_pulse_needs_one_busy_pulse_around_the_first_phase():
+    time, load, *_ = synthetic_pulse()
+    with pytest.raises(measure.MeasureError):
+        measure.whole_pulse_figures(time, load, np.zeros_like(time), 0.9, 23.5e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.whole_pulse_figures(time, load, busy_of(time), 0.9, 290e-6)
+
+
+def test_pulse_file_with_busy_round_trip(tmp_path, capsys):
+    signals = synthetic_pulse(step=20e-9)
+    time = signals[0]
+    data = tmp_path / "pulse.dat"
+    np.savetxt(data, np.column_stack([column for signal in signals[1:] for column in (time, signal)]), fmt="%.12e")
+    busy = tmp_path / "pulse_busy.dat"
+    np.savetxt(busy, np.column_stack([time, signals[1], time, busy_of(time)]), fmt="%.12e")
+    assert measure.main(["pulse", str(data), "--busy", str(busy)]) == 0
+    printed = capsys.readouterr().out.splitlines()
+    assert sum(line.startswith("whole_net_charge_pc = ") for line in printed) == 1
+    assert sum(line.startswith("arm_charge_pc = ") for line in printed) == 1
+    busy.write_text("0 1 0\n")
+    assert measure.main(["pulse", str(data), "--busy", str(busy)]) == 1
+    assert measure.main(["pulse", str(data), "--busy", str(tmp_path / "missing.dat")]) == 1
+
+
 def test_pulse_file_with_unequal_columns_fails(tmp_path):
     data = tmp_path / "pulse.dat"
     data.write_text("0 1 0 1 0 1 0 1 0\n")

@@ -200,10 +200,12 @@ corners one at a time with a 5% derate. The routed block is shown below
 
 ## 6. Commands
 
-The main job runs one full-scale pulse at typical from reset, with the
-sequencer in ngspice through d_cosim and Icarus, and plots the load current and
-SNK into `doc/pulse_tt.png`:
+In a fresh clone, the tests and the main job run with the two commands below,
+each of which builds what it needs. The main job runs one full-scale pulse at
+typical from reset, with the sequencer in ngspice through d_cosim and Icarus,
+and plots the load current and SNK into `doc/pulse_tt.png`.
 
+    make test
     make pulse
 
 The plot below was made by `make pulse` on commit 1c43159, with the drawn core
