@@ -8,7 +8,7 @@ CONFIG     := signoff/torvel.toml
 RTL        := rtl/stim_seq.sv rtl/stim_seq_cosim.sv
 BUILD      := build
 
-.PHONY: all rtl layout views pulse pulse-codes crossings curves tables test signoff clean
+.PHONY: all rtl layout views pulse pulse-codes crossings mismatch-schematic curves tables test signoff clean
 
 all: rtl layout
 
@@ -93,6 +93,18 @@ $(BUILD)/crossings/pulse1k8_%.log: $(BUILD)/rtl/stim_seq_cosim.vvp | layout
 	mkdir -p $(@D)
 	{ signoff sim $(CROSSINGS) pulse --corner $* --at rl=1800 --out $(BUILD)/crossings/pulse1k8_$* \
 	  || echo "FAILED signoff sim pulse --corner $* --at rl=1800"; } > $@ 2>&1
+
+# ----------------------------------------------------------------------------
+# Mismatch of the code sweep with dac6 as a schematic, outside CI
+# ----------------------------------------------------------------------------
+
+# The same 30 samples at tt as the row fs_current_mismatch, with dac6 and
+# discharge simulated from their schematics and estimated wire loads, against
+# which the drawn DAC's spread is compared (design notes, section 1)
+mismatch-schematic: rtl layout
+	signoff sim signoff/schematic/torvel_schematic.toml codes --corner tt --samples 30 \
+	  --out $(BUILD)/mismatch_schematic > $(BUILD)/mismatch_schematic.txt 2>&1 || { tail -n 20 $(BUILD)/mismatch_schematic.txt; exit 1; }
+	tail -n 8 $(BUILD)/mismatch_schematic.txt
 
 # ----------------------------------------------------------------------------
 # Curves and results tables of the datasheet, outside CI
