@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# core.py  GDS of the drawn core blocks
+# core.py  GDS of the drawn blocks and the stim_core top cell
 # ----------------------------------------------------------------------------
 
 import sys
@@ -13,12 +13,14 @@ import discharge
 import hbridge
 import lvlshift
 import rgc_sink
+import stim_core
 
 BLOCKS = {
     "hbridge": hbridge.draw,
     "lvlshift": lvlshift.draw,
     "rgc_sink": rgc_sink.draw,
     "discharge": discharge.draw,
+    "stim_core": stim_core.draw,
 }
 
 
@@ -26,8 +28,9 @@ def write(name, draw, folder):
     layout = db.Layout()
     layout.dbu = 0.001
     canvas = draw(layout)
+    keep = {canvas.cell.cell_index()} | set(canvas.cell.called_cells())
     for cell in list(layout.each_cell()):
-        if cell.cell_index() != canvas.cell.cell_index():
+        if cell.cell_index() not in keep:
             cell.delete()
     layout.write(str(folder / f"{name}.gds"), options())
 

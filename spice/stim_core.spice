@@ -33,22 +33,4 @@ xls_bot_b VDDH VDDL VSS vbn safe BOT_B  h_bot_b   hb_bot_b   lvlshift
 xls_dummy VDDH VDDL VSS vbn safe DUMMY  h_dummy   hb_dummy   lvlshift
 xls_dis   VDDH VDDL VSS vbn safe DIS    h_dis     hb_dis     lvlshift
 
-* ----------------------------------------------------------------------------
-* Wire loads (estimates)
-* ----------------------------------------------------------------------------
-
-cw_iout  iout  VSS 60f
-cw_snk   snk   VSS 120f
-cw_ela   ELA   VSS 250f
-cw_elb   ELB   VSS 250f
-cw_vbp   vbp   VSS 80f
-cw_vbn   vbn   VSS 200f
-cw_safe  safe  VSS 200f
-cw_top_a h_top_a VSS 40f
-cw_top_b h_top_b VSS 40f
-cw_bot_a h_bot_a VSS 40f
-cw_bot_b h_bot_b VSS 40f
-cw_dummy h_dummy VSS 40f
-cw_dis   h_dis   VSS 40f
-
 .ends stim_core
