@@ -8,9 +8,9 @@ CONFIG     := signoff/torvel.toml
 RTL        := rtl/stim_seq.sv rtl/stim_seq_cosim.sv
 BUILD      := build
 
-.PHONY: all rtl layout views pulse pulse-codes crossings mismatch-schematic curves tables test signoff clean
+.PHONY: all rtl layout lef views pulse pulse-codes crossings mismatch-schematic curves tables test signoff clean
 
-all: rtl layout
+all: rtl layout lef
 
 # ----------------------------------------------------------------------------
 # Sequencer for d_cosim, and alone for the reset bench
@@ -28,7 +28,7 @@ $(BUILD)/rtl/reset_seq.vvp: rtl/stim_seq.sv benches/reset_seq.sv
 	iverilog -g2012 -Wall -s reset_seq -o $@ $^
 
 # ----------------------------------------------------------------------------
-# Drawn blocks: GDS of hbridge, lvlshift, rgc_sink and discharge, and their views in doc/
+# Drawn blocks and the top: GDS, the top's LEF and the views in doc/
 # ----------------------------------------------------------------------------
 
 # PYTHON_EXE must be a Python with the klayout module
@@ -37,6 +37,17 @@ layout:
 
 views: layout
 	$(PYTHON_EXE) layout/views.py
+
+# LEF of the stim_core macro, written by Magic from its GDS, every metal that
+# is not a pin an obstruction
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+lef: layout
+	mkdir -p $(BUILD)/lef
+	rm -f $(BUILD)/lef/stim_core.lef
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/lef.tcl < /dev/null > $(BUILD)/lef/stim_core.log 2>&1 \
+	  || { tail -n 20 $(BUILD)/lef/stim_core.log; exit 1; }
+	test -s $(BUILD)/lef/stim_core.lef
 
 # ----------------------------------------------------------------------------
 # Main job: one full-scale pulse at typical, with its plot
