@@ -415,16 +415,17 @@ def sink(top):
     top.rect("met4", out[0], y - SNK_W / 2, ox + 86.0, y + SNK_W / 2)
     top.cuts("via3", *out)
 
-    # VSS: via3 along the top of the trunk, met4 up through both rings to the
-    # pin. The trunk's polygon also holds the strip over the mirror rows, so
-    # its x comes from the label and the trunk width.
+    # VSS: via3 along the upper half of the trunk, above the SNK wire, and
+    # met4 up through both rings to the pin. The trunk's polygon also holds
+    # the strip over the mirror rows, so its x comes from the label and the
+    # trunk's width. The wire widens where the trunk beside it has ended.
     _, vss = top.reach("rgc_sink", "VSS")
-    centre = top.label("rgc_sink", "VSS")[0]
+    centre, label_y = top.label("rgc_sink", "VSS")
     x0, x1 = centre - rgc_sink.TRUNKS["VSS"] / 2, centre + rgc_sink.TRUNKS["VSS"] / 2
-    trunk_top = vss[3]
-    top.cuts("via3", x0, trunk_top - 26.0, x1, trunk_top)
-    top.rect("met4", x0, trunk_top - 26.0, x1, trunk_top)
-    top.rect("met4", x0, trunk_top - 0.5, x0 + VSS_W, top.height)
+    low = out[3] + SNK_W
+    top.cuts("via3", x0, low, x1, vss[3])
+    top.rect("met4", x0, low, x1, vss[3])
+    top.rect("met4", x0, label_y, x0 + VSS_W, top.height)
     ring = top.rings["VSS"]["top"]
     top.cuts("via3", x0, ring[0], x0 + VSS_W, ring[1])
     top.pin("met4", x0, top.height - 1.0, x0 + VSS_W, top.height, "VSS")
@@ -454,14 +455,15 @@ def bridge(top):
     left = twin(top, "hbridge", vddh)
     vddh_ring = top.rings["VDDH"]["top"]
     vss_ring = top.rings["VSS"]["top"]
-    # The right one's wire widens over the trunks beside it, and stops short
-    # of the VSS trunk.
-    for x0, x1, wide in ((left[0], left[2], False), (vddh[0], vddh[2] - 0.1, True)):
+    # Each trunk has a wire up to a pin of its own, widened over the trunks
+    # beside it; the right one stops short of the VSS trunk.
+    wires = ((left[0], left[2], left[0], left[0] + VDDH_W),
+             (vddh[0], vddh[2] - 0.1, vddh[2] - 0.1 - VDDH_W, vddh[2] - 0.1))
+    for x0, x1, w0, w1 in wires:
         top.cuts("via3", x0, vddh[3] - 11.0, x1, vddh[3])
-        start = x1 - VDDH_W if wide else x0
-        top.rect("met4", start, vddh[3] - 11.0, x1, top.height)
-        top.cuts("via3", start, vddh_ring[0], x1, vddh_ring[1])
-    top.pin("met4", vddh[2] - VDDH_W, top.height - 1.0, vddh[2] - 0.1, top.height, "VDDH")
+        top.rect("met4", w0, vddh[3] - 11.0, w1, top.height)
+        top.cuts("via3", w0, vddh_ring[0], w1, vddh_ring[1])
+        top.pin("met4", w0, top.height - 1.0, w1, top.height, "VDDH")
 
     _, vss = top.reach("hbridge", "VSS")
     top.cuts("via3", vss[0], vss[3] - 10.0, vss[2], vss[3])
