@@ -52,14 +52,15 @@ vwid2 wid2 0 {vddl * (floor((width + 0.25)/4) - 2*floor((width + 0.25)/8))}
 vwid1 wid1 0 {vddl * (floor((width + 0.25)/2) - 2*floor((width + 0.25)/4))}
 vwid0 wid0 0 {vddl * (floor((width + 0.25)/1) - 2*floor((width + 0.25)/2))}
 
-aadc [rst_n trig
+* SAFE_L of the stage is the sequencer's second reset
+aadc [rst_n safe_l trig
 +     amp5 amp4 amp3 amp2 amp1 amp0
 +     wid7 wid6 wid5 wid4 wid3 wid2 wid1 wid0
 +     0 0 0 0 hi 0 hi 0]
-+    [s_rst_n s_trig s_a5 s_a4 s_a3 s_a2 s_a1 s_a0
++    [s_rst_n s_safe s_trig s_a5 s_a4 s_a3 s_a2 s_a1 s_a0
 +     s_w7 s_w6 s_w5 s_w4 s_w3 s_w2 s_w1 s_w0
 +     s_g7 s_g6 s_g5 s_g4 s_g3 s_g2 s_g1 s_g0] adc_in
-aseq [s_clk s_rst_n s_trig s_a5 s_a4 s_a3 s_a2 s_a1 s_a0
+aseq [s_clk s_rst_n s_safe s_trig s_a5 s_a4 s_a3 s_a2 s_a1 s_a0
 +     s_w7 s_w6 s_w5 s_w4 s_w3 s_w2 s_w1 s_w0
 +     s_g7 s_g6 s_g5 s_g4 s_g3 s_g2 s_g1 s_g0]
 +    [q_d5 q_d4 q_d3 q_d2 q_d1 q_d0 q_dac_en q_top_a q_top_b q_bot_a q_bot_b

@@ -14,7 +14,7 @@
 // rises at 0.5 us and every microsecond after, rst_n rises at 2 us, trig is
 // high from 5 us to 7 us, and rst_n falls at 143 us, in the middle of GAP.
 // The clock stops after 160 cycles, so the decay after the reset runs with no
-// clock event. Each change of the outputs is one line of sequence.txt: its
+// clock event. VDDL is steady in the reset bench, so SAFE stays low. Each change of the outputs is one line of sequence.txt: its
 // time in seconds, then d5 to d0, dac_en, top_a, top_b, bot_a, bot_b, dummy,
 // dis and busy.
 module reset_seq;
@@ -28,6 +28,7 @@ module reset_seq;
     stim_seq sequencer (
         .clk          (clk),
         .rst_n        (rst_n),
+        .safe         (1'b0),
         .trig         (trig),
         .amp          (6'd63),
         .width        (8'd100),

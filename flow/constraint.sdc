@@ -49,6 +49,14 @@ set_false_path -hold -from $settings
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [get_ports trig]
 set_false_path -from [get_ports trig]
 
+# safe is SAFE_L of the stage's VDDL detector, with no clock of its own, and
+# resets every register beside rst_n. Its release is not timed: in IDLE every
+# register but the trig synchroniser already holds its reset value at D, so a
+# register that leaves reset a cycle late or early changes nothing. The
+# stage's down-shifter drives it about as a buf_2 would.
+set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [get_ports safe]
+set_false_path -from [get_ports safe]
+
 # ----------------------------------------------------------------------------
 # Outputs
 # ----------------------------------------------------------------------------

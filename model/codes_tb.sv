@@ -13,6 +13,7 @@ module codes_tb;
     logic [5:0] d = 6'd0;
     logic       dac_en = 1'b0, top_a = 1'b0, top_b = 1'b0, bot_a = 1'b0, bot_b = 1'b0;
     logic       dummy = 1'b0, dis = 1'b1;
+    logic       safe_l;
     string      out;
     integer     fd, polarity, code;
 
@@ -20,7 +21,7 @@ module codes_tb;
         .vddh (vddh), .vddl (vddl), .vss (vss), .iref (iref), .ela (ela), .elb (elb),
         .d0 (d[0]), .d1 (d[1]), .d2 (d[2]), .d3 (d[3]), .d4 (d[4]), .d5 (d[5]),
         .dac_en (dac_en), .top_a (top_a), .top_b (top_b), .bot_a (bot_a), .bot_b (bot_b),
-        .dummy (dummy), .dis (dis)
+        .dummy (dummy), .dis (dis), .safe_l (safe_l)
     );
 
     initial begin

@@ -46,7 +46,7 @@ module pulse_tb #(
 
     logic       clk = 1'b0, rst_n = 1'b0, trig = 1'b0;
     logic [5:0] d;
-    logic       dac_en, top_a, top_b, bot_a, bot_b, dummy, dis, busy;
+    logic       dac_en, top_a, top_b, bot_a, bot_b, dummy, dis, busy, safe_l;
     real        vddh, vddl, vss, iref, ela, elb;
 
     initial begin
@@ -60,6 +60,7 @@ module pulse_tb #(
     stim_seq sequencer (
         .clk          (clk),
         .rst_n        (rst_n),
+        .safe         (safe_l),
         .trig         (trig),
         .amp          (amp[5:0]),
         .width        (width[7:0]),
@@ -82,7 +83,7 @@ module pulse_tb #(
         .ela (ela), .elb (elb),
         .d0 (d[0]), .d1 (d[1]), .d2 (d[2]), .d3 (d[3]), .d4 (d[4]), .d5 (d[5]),
         .dac_en (dac_en), .top_a (top_a), .top_b (top_b), .bot_a (bot_a), .bot_b (bot_b),
-        .dummy (dummy), .dis (dis)
+        .dummy (dummy), .dis (dis), .safe_l (safe_l)
     );
 
     // ------------------------------------------------------------------------

@@ -4,19 +4,25 @@
 
 `timescale 1ns / 1ps
 
-// Not modelled: the SAFE detector (VDDL is read by no term), the level
-// shifters' thresholds, noise, mismatch and leakage. A control that is not 1
-// counts as 0, so X and Z leave a switch open.
+// SAFE rises when VDDL falls below SAFE_TRIP and falls when VDDL rises above
+// SAFE_TRIP + SAFE_HYSTERESIS, with no delay. Their defaults are the typical
+// values of the rows supply_trip and supply_release. While SAFE is high every
+// switch is open, the DAC is off and the discharge switch is closed, as in the
+// stage. Not modelled: the level shifters' thresholds, noise, mismatch and
+// leakage. A control that is not 1 counts as 0, so X and Z leave a switch open.
 
 module stim_core_rn #(
-    parameter real RLOAD = 1.0e3,   // electrode resistance, ohm
-    parameter real CLOAD = 0.0      // series electrode capacitance, F (0: none)
+    parameter real RLOAD           = 1.0e3,    // electrode resistance, ohm
+    parameter real CLOAD           = 0.0,      // series electrode capacitance, F (0: none)
+    parameter real SAFE_TRIP       = 1.4531,   // VDDL falling at which SAFE rises, V
+    parameter real SAFE_HYSTERESIS = 0.0387    // V above SAFE_TRIP at which SAFE falls
 ) (
     input  real  vddh, vddl, vss,   // V
     input  real  iref,              // A, drawn from the IREF pin (29.8 uA nominal)
     output real  ela, elb,          // V
     input  logic d0, d1, d2, d3, d4, d5,
-    input  logic dac_en, top_a, top_b, bot_a, bot_b, dummy, dis
+    input  logic dac_en, top_a, top_b, bot_a, bot_b, dummy, dis,
+    output logic safe_l             // SAFE at VDDL levels, the sequencer's reset
 );
 
     // ------------------------------------------------------------------------
@@ -93,6 +99,7 @@ module stim_core_rn #(
     integer updates;
 
     // Controls as sampled at the last event; they hold until the next one
+    logic   safe;          // VDDL detector
     logic   is_cathodic, is_anodic, is_dummy, is_dis, is_dac_en;
     real    code_gain;
     real    gain;          // A of sink current per unit of enable
@@ -101,6 +108,13 @@ module stim_core_rn #(
     // ------------------------------------------------------------------------
     // Steady terms
     // ------------------------------------------------------------------------
+
+    // VDDL detector with hysteresis
+    task automatic detect();
+        if (vddl < SAFE_TRIP)                         safe = 1'b1;
+        else if (vddl > SAFE_TRIP + SAFE_HYSTERESIS) safe = 1'b0;
+        safe_l = safe;
+    endtask
 
     task automatic sample();
         logic a_closed, b_closed;
@@ -115,6 +129,14 @@ module stim_core_rn #(
         is_dummy = (dummy === 1'b1);
         is_dis = (dis === 1'b1);
         is_dac_en = (dac_en === 1'b1);
+        // SAFE holds every level shifter low and closes the discharge switch
+        if (safe) begin
+            is_cathodic = 1'b0;
+            is_anodic = 1'b0;
+            is_dummy = 1'b0;
+            is_dac_en = 1'b0;
+            is_dis = 1'b1;
+        end
     endtask
 
     // Sink current per unit of DAC enable, at the SNK voltage of its path
@@ -398,6 +420,7 @@ module stim_core_rn #(
         t = $realtime * 1.0e-9;
         apply_due(t);
         advance(t);
+        detect();
         sample();
         controls(t);
         apply_due(t);
@@ -477,6 +500,8 @@ module stim_core_rn #(
               && discharge_resistance > 0.0 && sink_compliance > 0.0))
             $fatal(1, "stim_core_rn: a resistance or the compliance is not positive");
         if (RLOAD <= 0.0 || CLOAD < 0.0) $fatal(1, "stim_core_rn: RLOAD must be positive and CLOAD not negative");
+        if (SAFE_TRIP <= 0.0 || SAFE_HYSTERESIS < 0.0)
+            $fatal(1, "stim_core_rn: SAFE_TRIP must be positive and SAFE_HYSTERESIS not negative");
     endtask
 
     // ------------------------------------------------------------------------
@@ -494,6 +519,10 @@ module stim_core_rn #(
         share_last = 0.0;
         phases = 0;
         updates = 0;
+        // VDDL comes up from below the trip point, so SAFE starts high under
+        // the release point
+        safe = (vddl < SAFE_TRIP + SAFE_HYSTERESIS);
+        safe_l = safe;
         sample();
         v_cap = 0.0;
         q_load = 0.0;
@@ -505,7 +534,7 @@ module stim_core_rn #(
         forever begin
             fork : waiting
                 @(d0 or d1 or d2 or d3 or d4 or d5 or dac_en or top_a or top_b or bot_a or bot_b
-                  or dummy or dis or vddh or vss or iref);
+                  or dummy or dis or vddh or vddl or vss or iref);
                 if (wake < NEVER) #(wake * 1.0e9 - $realtime);
                 else @(never);
             join_any

@@ -7,6 +7,7 @@
 module stim_seq (
     input  logic       clk,
     input  logic       rst_n,
+    input  logic       safe,
     input  logic       trig,
     input  logic [5:0] amp,
     input  logic [7:0] width,
@@ -50,6 +51,20 @@ module stim_seq (
     logic       anodic_q;
 
     // --------------------------------------------------------------------------
+    // Reset
+    // --------------------------------------------------------------------------
+
+    // SAFE comes from the stage's VDDL detector and resets the sequencer beside
+    // rst_n, so flops that wake in any state after a VDDL loss are held until
+    // VDDL is back. SAFE falls with no relation to the clock, yet its release
+    // needs no synchroniser: in IDLE with no trig edge every register keeps
+    // its reset value except the trig synchroniser, whose reset value of ones
+    // can hide a trig edge but never make one.
+    logic reset_n;
+
+    assign reset_n = rst_n & ~safe;
+
+    // --------------------------------------------------------------------------
     // Trigger edge
     // --------------------------------------------------------------------------
 
@@ -59,9 +74,9 @@ module stim_seq (
     logic [2:0] trig_sync;
     logic       trig_edge;
 
-    always_ff @(posedge clk or negedge rst_n)
-        if (!rst_n) trig_sync <= 3'b111;
-        else        trig_sync <= {trig_sync[1:0], trig};
+    always_ff @(posedge clk or negedge reset_n)
+        if (!reset_n) trig_sync <= 3'b111;
+        else          trig_sync <= {trig_sync[1:0], trig};
 
     assign trig_edge = trig_sync[1] & ~trig_sync[2];
 
@@ -104,8 +119,8 @@ module stim_seq (
         endcase
     endfunction
 
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) begin
             state <= IDLE;
             count <= 8'd0;
         end else begin
@@ -118,8 +133,8 @@ module stim_seq (
     // Settings are taken at the start, so a change during a pulse waits for
     // the next one. A gap of zero would hand one diagonal straight to the
     // other and overlap all four switches, so it is run as one cycle.
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) begin
             amp_q     <= 6'd0;
             width_q   <= 8'd0;
             gap_q     <= 8'd1;
@@ -160,8 +175,8 @@ module stim_seq (
     assign first_top_next  = (next == FIRST) || (next == GAP);
     assign second_top_next = (next == ARM) || (next == SECOND);
 
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) begin
             d      <= 6'd0;
             dac_en <= 1'b0;
             top_a  <= 1'b0;

@@ -12,13 +12,14 @@ module stim_seq_cosim #(
     parameter logic [7:0] DIS_LEN      = 8'd50,
     parameter logic       ANODIC_FIRST = 1'b0
 ) (
-    input  logic [24:0] in_bits,
+    input  logic [25:0] in_bits,
     output logic [13:0] out_bits
 );
 
     stim_seq sequencer (
-        .clk          (in_bits[24]),
-        .rst_n        (in_bits[23]),
+        .clk          (in_bits[25]),
+        .rst_n        (in_bits[24]),
+        .safe         (in_bits[23]),
         .trig         (in_bits[22]),
         .amp          (in_bits[21:16]),
         .width        (in_bits[15:8]),

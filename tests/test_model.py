@@ -280,6 +280,35 @@ def test_model_capacitor_and_discharge(tmp_path):
     assert values["v_decayed"] == pytest.approx(values["v_end"] * math.exp(-110 / 105), rel=1e-6)
 
 
+def test_model_safe_stops_a_held_phase(tmp_path):
+    status, values, log = run_model(tmp_path)
+    assert status == 0, log
+    assert values["i_held"] == pytest.approx(-FULL_SCALE, rel=1e-9)
+    assert values["safe_lost"] == 1 and values["safe_back"] == 0
+    assert values["i_safe"] == 0.0
+    assert values["i_back"] == pytest.approx(-FULL_SCALE, rel=1e-9)
+
+
+def test_model_safe_closes_the_discharge_switch(tmp_path):
+    status, values, log = run_model(tmp_path, cload=100e-9)
+    assert status == 0, log
+    assert values["v_held"] == pytest.approx(-FULL_SCALE * (40e-6 - 45e-9) / 100e-9, abs=1e-4)
+    # 40 us through 1 kOhm and 50 Ohm, a time constant of 105 us, once the
+    # switches have opened
+    assert values["v_safe"] == pytest.approx(values["v_held"] * math.exp(-40 / 105), rel=2e-3)
+    assert values["i_safe"] == pytest.approx(-values["v_safe"] / 1050.0, rel=1e-9)
+
+
+def test_model_safe_hysteresis(tmp_path):
+    # typical trip 1.4531 V and release 1.4918 V of the supply bench
+    status, values, log = run_model(tmp_path)
+    assert status == 0, log
+    assert values["safe_1v46_falling"] == 0
+    assert values["safe_1v45_falling"] == 1
+    assert values["safe_1v49_rising"] == 1
+    assert values["safe_1v50_rising"] == 0
+
+
 def test_model_fails_on_a_bad_parameter_file(tmp_path):
     status, _, _ = run_model(tmp_path, parameters=tmp_path / "none.txt")
     assert status != 0

@@ -5,7 +5,8 @@
 `timescale 1ns / 1ps
 
 // One cathodic-first pulse of 100 us phases with static controls, no
-// sequencer. Results are read 1 ns before or after the model's own events.
+// sequencer, then a phase held while VDDL falls and returns. Results are read
+// 1 ns before or after the model's own events.
 module model_tb #(
     parameter real RLOAD = 1.0e3,
     parameter real CLOAD = 0.0
@@ -15,13 +16,14 @@ module model_tb #(
     logic [5:0] d = 6'd63;
     logic       dac_en = 1'b0, top_a = 1'b0, top_b = 1'b0, bot_a = 1'b0, bot_b = 1'b0;
     logic       dummy = 1'b0, dis = 1'b1;
+    logic       safe_l;
     real        q_first;
 
     stim_core_rn #(.RLOAD(RLOAD), .CLOAD(CLOAD)) core (
         .vddh (vddh), .vddl (vddl), .vss (vss), .iref (iref), .ela (ela), .elb (elb),
         .d0 (d[0]), .d1 (d[1]), .d2 (d[2]), .d3 (d[3]), .d4 (d[4]), .d5 (d[5]),
         .dac_en (dac_en), .top_a (top_a), .top_b (top_b), .bot_a (bot_a), .bot_b (bot_b),
-        .dummy (dummy), .dis (dis)
+        .dummy (dummy), .dis (dis), .safe_l (safe_l)
     );
 
     initial begin
@@ -63,6 +65,28 @@ module model_tb #(
         // The model refreshes every 10 us while the capacitor discharges
         #110001;
         $display("v_decayed = %.15e", core.v_cap);
+
+        // Phase held while VDDL falls below the trip point and returns. A
+        // step of VDDL that stays below the trip point refreshes the model.
+        dis = 1'b0; dummy = 1'b0; dac_en = 1'b1; top_b = 1'b1; bot_a = 1'b1;
+        #39999 $display("i_held = %.15e", core.i_load);
+        #1 vddl = 1.2;
+        #1;
+        $display("safe_lost = %0d", safe_l);
+        $display("v_held = %.15e", core.v_cap);
+        #39999 vddl = 1.3;
+        #1;
+        $display("i_safe = %.15e", core.i_load);
+        $display("v_safe = %.15e", core.v_cap);
+        vddl = 1.8;
+        #1 $display("safe_back = %0d", safe_l);
+        #40000 $display("i_back = %.15e", core.i_load);
+
+        // Hysteresis of the detector, VDDL falling and then rising
+        vddl = 1.46; #1 $display("safe_1v46_falling = %0d", safe_l);
+        vddl = 1.45; #1 $display("safe_1v45_falling = %0d", safe_l);
+        vddl = 1.49; #1 $display("safe_1v49_rising = %0d", safe_l);
+        vddl = 1.50; #1 $display("safe_1v50_rising = %0d", safe_l);
         $finish;
     end
 

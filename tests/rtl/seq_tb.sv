@@ -15,6 +15,7 @@ module seq_tb;
 
     logic       clk = 1'b0;
     logic       rst_n = 1'b0;
+    logic       safe, safe_rc;
     logic       trig = 1'b0;
     logic [5:0] amp = 6'd0;
     logic [7:0] width = 8'd0;
@@ -24,26 +25,30 @@ module seq_tb;
     logic [5:0] d;
     logic       dac_en, top_a, top_b, bot_a, bot_b, dummy, dis, busy;
 
+    // VDDL steps below the detector's trip point to raise SAFE
+    localparam real VDDL_NOMINAL = 1.8;
+    localparam real VDDL_LOST    = 1.2;
+
     real vddh = 3.3;
-    real vddl = 1.8;
+    real vddl = VDDL_NOMINAL;
     real vss  = 0.0;
     real iref = 29.8e-6;
     real ela, elb, ela_rc, elb_rc;
 
     stim_seq dut (.*);
 
-    // Resistive electrode for the phase charges
+    // Resistive electrode for the phase charges; its SAFE_L resets the sequencer
     stim_core_rn #(.RLOAD(1.0e3)) core (
         .vddh, .vddl, .vss, .iref, .ela, .elb,
         .d0(d[0]), .d1(d[1]), .d2(d[2]), .d3(d[3]), .d4(d[4]), .d5(d[5]),
-        .dac_en, .top_a, .top_b, .bot_a, .bot_b, .dummy, .dis
+        .dac_en, .top_a, .top_b, .bot_a, .bot_b, .dummy, .dis, .safe_l(safe)
     );
 
     // Electrode with series capacitance for the charge left by a reset
     stim_core_rn #(.RLOAD(1.0e3), .CLOAD(CLOAD)) core_rc (
         .vddh, .vddl, .vss, .iref, .ela(ela_rc), .elb(elb_rc),
         .d0(d[0]), .d1(d[1]), .d2(d[2]), .d3(d[3]), .d4(d[4]), .d5(d[5]),
-        .dac_en, .top_a, .top_b, .bot_a, .bot_b, .dummy, .dis
+        .dac_en, .top_a, .top_b, .bot_a, .bot_b, .dummy, .dis, .safe_l(safe_rc)
     );
 
     always #500 clk = ~clk;
@@ -142,17 +147,17 @@ module seq_tb;
     logic enable_before   = 1'b0;
     logic reset_seen      = 1'b1;
 
-    always @(negedge rst_n) reset_seen = 1'b1;
+    always @(negedge rst_n or posedge safe) reset_seen = 1'b1;
 
     always @(posedge clk) begin
         logic diagonal_now;
         #1;
         diagonal_now = (top_b && bot_a) || (top_a && bot_b);
-        if (!reset_seen && rst_n && dac_en !== enable_before)
+        if (!reset_seen && rst_n && !safe && dac_en !== enable_before)
             check("DAC_EN moves with no diagonal on", !diagonal_before && !diagonal_now);
         diagonal_before = diagonal_now;
         enable_before   = dac_en;
-        reset_seen      = !rst_n;
+        reset_seen      = !rst_n || safe;
     end
 
     // ------------------------------------------------------------------------
@@ -185,10 +190,10 @@ module seq_tb;
     // is left high where trig_cycles is 0. The pulse is followed cycle by
     // cycle through the table, and the load's charge is taken in each phase.
     // With reset_in set, rst_n falls in the middle cycle of that phase (the
-    // first of TAIL, with the DAC still on) and the task returns once it has
-    // released it.
+    // first of TAIL, with the DAC still on), or SAFE rises there with by_safe
+    // set, and the task returns once the reset is released.
     task automatic pulse(input string name, input settings_t s, input int trig_cycles = 3,
-                         input phase_t reset_in = IDLE);
+                         input phase_t reset_in = IDLE, input logic by_safe = 1'b0);
         phase_t  phase;
         real     q_at[IDLE:DISCHARGE];
         real     q_start, q_end, q_first, q_second, q_expected, q_tolerance, q_lag;
@@ -248,7 +253,7 @@ module seq_tb;
             end
             if (phase == reset_in && cycles[k] == (phase_cycles(reset_in, s) - 1) / 2) begin
                 check({name, ": outputs follow the table up to the reset"}, ok);
-                reset_now(name);
+                reset_now(name, by_safe);
                 return;
             end
         end
@@ -288,16 +293,24 @@ module seq_tb;
     // Reset during a pulse
     // ------------------------------------------------------------------------
 
-    // rst_n falls 300 ns after an edge and is held while the electrode with
-    // series capacitance discharges through the load and the closed switch,
-    // 12 time constants of 1 kOhm and 400 nF.
+    // rst_n falls, or VDDL drops below the trip point, 300 ns after an edge
+    // and is held while the electrode with series capacitance discharges
+    // through the load and the closed switch, 12 time constants of 1 kOhm and
+    // 400 nF. rst_n stays high through SAFE.
     localparam int RESET_CYCLES = 5000;
 
-    task automatic reset_now(input string name);
+    task automatic reset_now(input string name, input logic by_safe);
         logic ok = 1'b1;
         real  q_reset;
-        #300 rst_n = 1'b0;
-        #1 check({name, ": every output at its reset value at once"}, outputs === RESET_OUTPUTS);
+        if (by_safe) begin
+            #300 vddl = VDDL_LOST;
+            #1 check({name, ": SAFE rises in both models, rst_n high"},
+                     safe === 1'b1 && safe_rc === 1'b1 && rst_n === 1'b1);
+        end else begin
+            #300 rst_n = 1'b0;
+            #1;
+        end
+        check({name, ": every output at its reset value at once"}, outputs === RESET_OUTPUTS);
         q_reset = CLOAD * core_rc.v_cap;
         repeat (RESET_CYCLES) begin
             @(posedge clk);
@@ -308,16 +321,107 @@ module seq_tb;
         $display("  %s: electrode charge %0.3f nC at the reset, %0.6f nC after %0d us", name,
                  1.0e9 * q_reset, 1.0e9 * CLOAD * core_rc.v_cap, RESET_CYCLES);
         check({name, ": electrode charge back to zero"}, abs_real(CLOAD * core_rc.v_cap) <= 10.0e-12);
-        @(negedge clk) rst_n = 1'b1;
+        if (by_safe) begin
+            @(negedge clk) vddl = VDDL_NOMINAL;
+            #1 check({name, ": SAFE falls in both models"}, safe === 1'b0 && safe_rc === 1'b0);
+        end else begin
+            @(negedge clk) rst_n = 1'b1;
+        end
         expect_idle({name, ", after release"}, 8);
+    endtask
+
+    // ------------------------------------------------------------------------
+    // SAFE outside a pulse, with rst_n, and across its hysteresis
+    // ------------------------------------------------------------------------
+
+    settings_t nominal;
+    settings_t s;
+
+    task automatic safe_idle();
+        @(posedge clk);
+        #300 vddl = VDDL_LOST;
+        #1 check("SAFE in IDLE: SAFE rises", safe === 1'b1);
+        repeat (3) @(posedge clk);
+        #200 trig = 1'b1;
+        repeat (3) @(posedge clk);
+        #200 trig = 1'b0;
+        expect_idle("SAFE in IDLE, trig inside SAFE", 10);
+        #200 trig = 1'b1;
+        repeat (5) @(posedge clk);
+        @(negedge clk) vddl = VDDL_NOMINAL;
+        #1 check("SAFE in IDLE: SAFE falls", safe === 1'b0);
+        expect_idle("SAFE in IDLE, trig held across the release", 20);
+        @(posedge clk);
+        #200 trig = 1'b0;
+        repeat (5) @(posedge clk);
+        pulse("after SAFE in IDLE", nominal);
+    endtask
+
+    // rst_n falls, SAFE rises, and one of them is released while the other
+    // still holds the sequencer; a trig on the way starts nothing.
+    task automatic safe_with_reset(input logic safe_first);
+        string name = safe_first ? "SAFE released before rst_n" : "rst_n released before SAFE";
+        @(posedge clk);
+        #300 rst_n = 1'b0;
+        repeat (2) @(posedge clk);
+        #300 vddl = VDDL_LOST;
+        #1 check({name, ": SAFE rises in reset"}, safe === 1'b1 && outputs === RESET_OUTPUTS);
+        repeat (3) @(posedge clk);
+        if (safe_first) @(negedge clk) vddl = VDDL_NOMINAL;
+        else            @(negedge clk) rst_n = 1'b1;
+        @(posedge clk);
+        #200 trig = 1'b1;
+        repeat (3) @(posedge clk);
+        #200 trig = 1'b0;
+        expect_idle({name, ", one reset still held"}, 20);
+        if (safe_first) @(negedge clk) rst_n = 1'b1;
+        else            @(negedge clk) vddl = VDDL_NOMINAL;
+        #1 check({name, ": both released"}, safe === 1'b0 && rst_n === 1'b1);
+        expect_idle({name, ", after both"}, 8);
+        pulse({"after ", name}, nominal);
+    endtask
+
+    // VDDL falls in steps of 10 mV a cycle from FIRST on. Above the trip
+    // point the pulse runs on, below it SAFE ends it, and on the way back it
+    // stays high until VDDL is past the release point.
+    task automatic safe_hysteresis();
+        settings_t s = nominal;
+        real       trip_at, release_at;
+        logic      ok = 1'b1;
+        apply(s);
+        @(posedge clk);
+        #200 trig = 1'b1;
+        repeat (3) @(posedge clk);
+        #200 trig = 1'b0;
+        wait (bot_a === 1'b1);
+        @(posedge clk);
+        while (safe !== 1'b1) begin
+            #300 vddl = vddl - 0.01;
+            #1 if (safe !== 1'b1 && outputs !== expected(FIRST, 0, s)) ok = 1'b0;
+            @(posedge clk);
+        end
+        trip_at = vddl;
+        check("VDDL stepped down: the phase runs until SAFE", ok);
+        #1 check("VDDL stepped down: SAFE resets", outputs === RESET_OUTPUTS);
+        check("VDDL stepped down: SAFE below 1.4531 V only", trip_at < 1.4531 && trip_at > 1.4431);
+        repeat (20) @(posedge clk);
+        ok = 1'b1;
+        while (safe !== 1'b0) begin
+            #300 vddl = vddl + 0.01;
+            #1 if (outputs !== RESET_OUTPUTS) ok = 1'b0;
+            @(posedge clk);
+        end
+        release_at = vddl;
+        check("VDDL stepped up: outputs held until the release", ok);
+        check("VDDL stepped up: SAFE falls above 1.4918 V only", release_at > 1.4918 && release_at < 1.5018);
+        vddl = VDDL_NOMINAL;
+        expect_idle("VDDL stepped up, after the release", 8);
+        $display("  VDDL steps: SAFE rose at %0.3f V and fell at %0.3f V", trip_at, release_at);
     endtask
 
     // ------------------------------------------------------------------------
     // Cases
     // ------------------------------------------------------------------------
-
-    settings_t nominal;
-    settings_t s;
 
     initial begin
         $timeformat(-9, 0, " ns", 0);
@@ -408,6 +512,26 @@ module seq_tb;
         #200 trig = 1'b0;
         repeat (5) @(posedge clk);
 
+        // SAFE in each phase, rst_n high throughout
+        s = settings(6'd32, 8'd40, 8'd10, 8'd20, 1'b0);
+        for (phase_t phase = ARM; phase <= DISCHARGE; phase = phase.next()) begin
+            pulse({"SAFE in ", phase.name()}, s, 3, phase, 1'b1);
+            if (phase == DISCHARGE) break;
+        end
+        s.anodic = 1'b1;
+        pulse("SAFE in SECOND, anodic first", s, 3, SECOND, 1'b1);
+
+        // SAFE in IDLE: a trig inside SAFE, and one held across its release,
+        // start nothing
+        safe_idle();
+
+        // SAFE and rst_n overlapping, each released first
+        safe_with_reset(1'b1);
+        safe_with_reset(1'b0);
+
+        // VDDL through the detector's hysteresis in FIRST
+        safe_hysteresis();
+
         // Back to work after the resets
         pulse("after the resets", nominal);
 
@@ -417,8 +541,8 @@ module seq_tb;
 
     // Hung bench
     initial begin
-        #100_000_000;
-        check("bench ends within 100 ms", 1'b0);
+        #200_000_000;
+        check("bench ends within 200 ms", 1'b0);
         report();
         $finish;
     end

@@ -8,6 +8,7 @@ module trig_tb;
 
     logic       clk = 1'b0;
     logic       rst_n = 1'b0;
+    logic       safe = 1'b0;
     logic       trig = 1'b0;
     logic [5:0] amp = 6'd63;
     logic [7:0] width = 8'd100;
@@ -51,8 +52,11 @@ module trig_tb;
     endtask
 
     initial begin
+        // Released between edges, and two edges before the first trig, so
+        // the synchroniser has left its reset value of ones
         repeat (3) @(posedge clk);
-        rst_n = 1'b1;
+        #300 rst_n = 1'b1;
+        repeat (2) @(posedge clk);
 
         // Held trig: one request, one pulse, however long trig stays high.
         pulses = 0;
