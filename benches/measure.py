@@ -232,14 +232,14 @@ def first_crossing(time, signal, rising, start, stop):
     return float(found[0]) if found.size else None
 
 
-def supply_figures(time, load, safe, vddh, vddl, loss, ramp, allowance=10e-6, powered=1.0):
-    """Figures of the three supply sequences of the supply bench.
+def safe_edges(time, safe, vddh, loss, ramp, powered=1.0):
+    """The power-up release of SAFE, and the trip and release of each later sequence.
 
     The run holds a power-up (VDDH first, then VDDL) until loss, VDDL lost and
     restored until ramp, and a slow VDDL ramp down and up after ramp. SAFE is
     high where it stands above half of VDDH, read only while VDDH is above
-    powered. The load current must be under 1 LSB while SAFE is high, except
-    for the allowance after each trip.
+    powered. Returns the time VDDH is up, the power-up release, and a (trip,
+    release) pair for each of the two sequences.
     """
     if not 0 < loss < ramp < time[-1]:
         raise MeasureError(f"sequence marks {loss:.4g} s and {ramp:.4g} s do not fit a run of {time[-1]:.4g} s")
@@ -249,15 +249,10 @@ def supply_figures(time, load, safe, vddh, vddl, loss, ramp, allowance=10e-6, po
     level = np.where(vddh > powered, safe - 0.5 * vddh, 0.0)
     powered_at = float(time[up[0]])
 
-    # Power-up: SAFE must be high once VDDH is up, until VDDL releases it.
     release = first_crossing(time, level, False, powered_at, loss)
     if release is None:
         raise MeasureError("SAFE never releases after power-up")
-    window = time <= release
-    currents = [float(np.max(np.abs(load[window])))]
-    release_voltages = [float(np.interp(release, time, vddl))]
-
-    trips, offs = [], []
+    sequences = []
     for start, stop in ((loss, ramp), (ramp, time[-1])):
         trip = first_crossing(time, level, True, start, stop)
         if trip is None:
@@ -265,26 +260,113 @@ def supply_figures(time, load, safe, vddh, vddl, loss, ramp, allowance=10e-6, po
         back = first_crossing(time, level, False, trip, stop)
         if back is None:
             raise MeasureError(f"SAFE never releases after the trip at {trip:.4g} s")
+        sequences.append((trip, back))
+    return powered_at, release, sequences
+
+
+def window_peak(time, signal, start, stop):
+    """Largest |signal| from start to stop, the interpolated ends included."""
+    if not (time[0] <= start and stop <= time[-1]):
+        raise MeasureError(f"the run does not cover {start:.4g} s to {stop:.4g} s")
+    inside = (time >= start) & (time <= stop)
+    ends = np.interp([start, stop], time, signal)
+    return float(max(np.max(np.abs(signal[inside]), initial=0.0), np.max(np.abs(ends))))
+
+
+def phase_before(time, load, trip, least, span=1e-6):
+    """Mean |load| over span before a trip, which must be at least least."""
+    before = (time >= trip - span) & (time < trip)
+    if np.count_nonzero(before) < 2:
+        raise MeasureError(f"no samples in the {span:.3g} s before the trip at {trip:.4g} s")
+    current = float(np.mean(np.abs(load[before])))
+    if current < least:
+        raise MeasureError(f"{current * 1e3:.4g} mA through the load before the trip at {trip:.4g} s, "
+                           f"so no phase runs there (at least {least * 1e3:.4g} mA)")
+    return current
+
+
+def supply_figures(time, load, safe, vddh, vddl, loss, ramp, allowance=10e-6, powered=1.0, phase=None,
+                   span=1e-6):
+    """Figures of the three supply sequences of the supply bench.
+
+    The load current must be under 1 LSB while SAFE is high, except for the
+    allowance after each trip. The release peak is the largest |load| within
+    span of each release of SAFE. Where phase is given, the load must carry at
+    least that current just before each trip, so that a phase runs there.
+    """
+    powered_at, release, sequences = safe_edges(time, safe, vddh, loss, ramp, powered)
+
+    # Power-up: SAFE must be high once VDDH is up, until VDDL releases it.
+    currents = [float(np.max(np.abs(load[time <= release])))]
+    releases = [release]
+    trips, offs, before = [], [], []
+    for trip, back in sequences:
+        if phase is not None:
+            before.append(phase_before(time, load, trip, phase))
         offs.append(settle_time(time, load, trip, 0.0, back))
         late = (time >= trip + allowance) & (time <= back)
         currents.append(float(np.max(np.abs(load[late]))) if np.any(late) else 0.0)
         trips.append(float(np.interp(trip, time, vddl)))
-        release_voltages.append(float(np.interp(back, time, vddl)))
+        releases.append(back)
+    release_voltages = [float(np.interp(moment, time, vddl)) for moment in releases]
+    peaks = [window_peak(time, load, moment - span, moment + span) for moment in releases]
 
     # The slow ramp gives the static thresholds; the fast steps are printed too.
-    return {
+    figures = {
         "safe_current_ua": [value * 1e6 for value in currents],
         "off_ns": [value * 1e9 for value in offs],
         "trip_v": [trips[1]],
         "release_v": [release_voltages[2]],
         "trip_loss_v": [trips[0]],
         "release_powerup_v": [release_voltages[0]],
+        "release_peak_ua": [value * 1e6 for value in peaks],
+    }
+    if phase is not None:
+        figures["trip_load_ma"] = [value * 1e3 for value in before]
+    return figures
+
+
+def held_release_figures(time, load, safe, vddh, loss, ramp, span=1e-6, tail=10e-6, powered=1.0):
+    """Peak and charge above the final current at each release, phase held.
+
+    The peak is the largest |load| within span of each release of SAFE. The
+    final current of a release is the mean |load| over tail before the next
+    trip, or before the end of the run, and the charge counts only where
+    |load| stands above it, over span after the release.
+    """
+    _, release, sequences = safe_edges(time, safe, vddh, loss, ramp, powered)
+    releases = [release] + [back for _, back in sequences]
+    ends = [trip for trip, _ in sequences] + [float(time[-1])]
+    peaks, excesses, finals = [], [], []
+    for moment, end in zip(releases, ends):
+        if not moment + span + tail <= end:
+            raise MeasureError(f"less than {(span + tail) * 1e6:.3g} us from the release at {moment:.4g} s "
+                               f"to the next trip or the end")
+        settled = (time >= end - tail) & (time < end)
+        final = float(np.mean(np.abs(load[settled])))
+        above = np.clip(np.abs(load) - final, 0.0, None)
+        peaks.append(window_peak(time, load, moment - span, moment + span))
+        excesses.append(integral(time, above, moment, moment + span))
+        finals.append(final)
+    return {
+        "release_peak_ma": [value * 1e3 for value in peaks],
+        "release_excess_pc": [value * 1e12 for value in excesses],
+        "release_final_ma": [value * 1e3 for value in finals],
     }
 
 
 def supply_command(arguments):
     time, (load, safe, vddh, vddl) = wrdata_signals(arguments.data, 4)
-    figures = supply_figures(time, load, safe, vddh, vddl, arguments.loss, arguments.ramp)
+    phase = arguments.phase_ma * 1e-3 if arguments.phase_ma is not None else None
+    figures = supply_figures(time, load, safe, vddh, vddl, arguments.loss, arguments.ramp, phase=phase)
+    for name, values in figures.items():
+        for value in values:
+            print(f"{name} = {value:.6g}")
+
+
+def supply_held_command(arguments):
+    time, (load, safe, vddh, _) = wrdata_signals(arguments.data, 4)
+    figures = held_release_figures(time, load, safe, vddh, arguments.loss, arguments.ramp)
     for name, values in figures.items():
         for value in values:
             print(f"{name} = {value:.6g}")
@@ -350,7 +432,14 @@ def main(argv=None):
     supply.add_argument("data")
     supply.add_argument("--loss", type=float, default=150e-6, help="start of the VDDL loss sequence, s")
     supply.add_argument("--ramp", type=float, default=270e-6, help="start of the slow VDDL ramp, s")
+    supply.add_argument("--phase-ma", type=float, default=None,
+                        help="least load current just before each trip, mA, where a phase must run")
     supply.set_defaults(run=supply_command)
+    held = commands.add_parser("supply_held", help="peak and charge at each SAFE release, phase held")
+    held.add_argument("data")
+    held.add_argument("--loss", type=float, default=150e-6, help="start of the VDDL loss sequence, s")
+    held.add_argument("--ramp", type=float, default=270e-6, help="start of the slow VDDL ramp, s")
+    held.set_defaults(run=supply_held_command)
     loop = commands.add_parser("loop", help="unity-gain frequency and phase margin of a loop gain")
     loop.add_argument("data")
     loop.set_defaults(run=loop_command)

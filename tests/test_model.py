@@ -389,3 +389,5 @@ def test_pulse_deck_names_the_sequencer_without_a_folder(tmp_path):
     assert model and all('sim_args=["stim_seq_cosim.vvp"]' in line for line in model), model
     assert (folder / "stim_seq_cosim.vvp").is_file()
     assert re.search(r"(?m)^\.param width=20$", deck.read_text())
+    # SAFE_L of the stage reaches the sequencer, as in the pulse bench
+    assert re.search(r"(?m)^aadc \[rst_n safe_l trig$", deck.read_text())
