@@ -14,8 +14,8 @@
 module stim_core_rn #(
     parameter real RLOAD           = 1.0e3,    // electrode resistance, ohm
     parameter real CLOAD           = 0.0,      // series electrode capacitance, F (0: none)
-    parameter real SAFE_TRIP       = 1.4531,   // VDDL falling at which SAFE rises, V
-    parameter real SAFE_HYSTERESIS = 0.0387    // V above SAFE_TRIP at which SAFE falls
+    parameter real SAFE_TRIP       = 1.4525,   // VDDL falling at which SAFE rises, V
+    parameter real SAFE_HYSTERESIS = 0.0393    // V above SAFE_TRIP at which SAFE falls
 ) (
     input  real  vddh, vddl, vss,   // V
     input  real  iref,              // A, drawn from the IREF pin (29.8 uA nominal)

@@ -300,7 +300,7 @@ def test_model_safe_closes_the_discharge_switch(tmp_path):
 
 
 def test_model_safe_hysteresis(tmp_path):
-    # typical trip 1.4531 V and release 1.4918 V of the supply bench
+    # typical trip 1.4525 V and release 1.4918 V of the supply bench
     status, values, log = run_model(tmp_path)
     assert status == 0, log
     assert values["safe_1v46_falling"] == 0

@@ -403,7 +403,8 @@ module seq_tb;
         trip_at = vddl;
         check("VDDL stepped down: the phase runs until SAFE", ok);
         #1 check("VDDL stepped down: SAFE resets", outputs === RESET_OUTPUTS);
-        check("VDDL stepped down: SAFE below 1.4531 V only", trip_at < 1.4531 && trip_at > 1.4431);
+        check("VDDL stepped down: SAFE below the trip point only",
+              trip_at < core.SAFE_TRIP && trip_at > core.SAFE_TRIP - 0.01);
         repeat (20) @(posedge clk);
         ok = 1'b1;
         while (safe !== 1'b0) begin
@@ -413,7 +414,9 @@ module seq_tb;
         end
         release_at = vddl;
         check("VDDL stepped up: outputs held until the release", ok);
-        check("VDDL stepped up: SAFE falls above 1.4918 V only", release_at > 1.4918 && release_at < 1.5018);
+        check("VDDL stepped up: SAFE falls above the release point only",
+              release_at > core.SAFE_TRIP + core.SAFE_HYSTERESIS
+              && release_at < core.SAFE_TRIP + core.SAFE_HYSTERESIS + 0.01);
         vddl = VDDL_NOMINAL;
         expect_idle("VDDL stepped up, after the release", 8);
         $display("  VDDL steps: SAFE rose at %0.3f V and fell at %0.3f V", trip_at, release_at);
