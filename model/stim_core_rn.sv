@@ -5,11 +5,12 @@
 `timescale 1ns / 1ps
 
 // SAFE rises when VDDL falls below SAFE_TRIP and falls when VDDL rises above
-// SAFE_TRIP + SAFE_HYSTERESIS, with no delay. Their defaults are the typical
-// values of the rows supply_trip and supply_release. While SAFE is high every
-// switch is open, the DAC is off and the discharge switch is closed, as in the
-// stage. Not modelled: the level shifters' thresholds, noise, mismatch and
-// leakage. A control that is not 1 counts as 0, so X and Z leave a switch open.
+// SAFE_TRIP + SAFE_HYSTERESIS, with no delay. By default these two are the
+// values of the rows supply_trip and supply_release at tt. While SAFE is high
+// every switch is open, the DAC is off and the discharge switch is closed, as
+// in the stage. Not modelled: the level shifters' thresholds, noise, mismatch
+// and leakage. A control that is not 1 counts as 0, so X and Z leave a switch
+// open.
 
 module stim_core_rn #(
     parameter real RLOAD           = 1.0e3,    // electrode resistance, ohm
