@@ -730,6 +730,8 @@ each on average, against 95 s in the run of commit d111795, and ``ci_time``
 has left ``signoff/pending``. The run before it, of commit 6913220, had
 selected KLU for every bench and took 151.2 CPU minutes with the model bench
 failing early.
+
+7. Layout
 =========
 
 The core blocks hbridge, lvlshift and rgc_sink are drawn by
