@@ -158,6 +158,21 @@ The enable keeps the behaviour of note 1.1. In a transient bench of the stage
 value 3.2 us to 4.2 us after DAC_EN, at tt, ss_cold, ff_hot, and at ss and 85 C
 and ff and -20 C. ARM leaves 16 us.
 
+1.6 SAFE at VDDL levels
+-----------------------
+
+The sequencer runs on VDDL, so after a VDDL loss its flops wake in any state.
+The supply bench of the first release held a cathodic phase across each
+loss, and at each SAFE release both switches of the diagonal closed on
+electrodes that the discharge switch had held near ground, so the load
+current peaked at 1.8 mA to 2.4 mA for 1 ns to 3 ns. dac6 now gives SAFE
+back at VDDL levels on the port SAFE_L, through two inverters on VDDL beside
+the detector, and the sequencer takes it as an asynchronous reset beside
+rst_n (note 5.3). The PMOS of the two inverters sit in an n-well of their
+own on VDDL, because on a VDDH well the body effect would leave them barely
+on near the release point (1.49 V). The first inverter's PMOS sees SAFE at
+VDDH on its gate, above its source, and stays off while SAFE is high.
+
 2. Sink (rgc_sink)
 ==================
 
@@ -330,6 +345,28 @@ The top that closes at the start of ARM moves 0.04 pC through the load
 (0.31 mA for about a nanosecond) while the discharge switch opens, 16 us
 before the first phase.
 
+3.5 Charge outside the phases
+-----------------------------
+
+The net charge of row (5) is counted from the start of FIRST to the start of
+DISCHARGE, so a current outside the phases was never judged. The pulse plot
+shows about +0.3 mA through the load for a few nanoseconds at the start of
+ARM. The pulse bench now also writes the load current with busy, which rises
+as ARM begins and falls as DISCHARGE ends, and prints the net charge over
+that whole span (whole_net_charge_pc) and the part of it in ARM
+(arm_charge_pc), both signed from ELA to ELB. ``signoff sim
+signoff/torvel.toml pulse --corner tt`` on commit ccc31cc (hbridge, lvlshift
+and rgc_sink extracted, dac6 and discharge schematics) gives
+-0.654 pC over the whole pulse and -0.043 pC in ARM. The ARM part has two
+lobes. TOP_A closes about 6.9 ns after the clock edge, while the discharge
+switch still joins the electrodes through its level shifter's delay, and
+ELA leads ELB up through the load (+0.30 mA at its peak, +0.106 pC). The
+discharge switch then opens about 15 ns after the edge, and its gate charge
+leaves through the load (-0.10 mA, -0.149 pC). The rest of the whole-pulse
+figure is the difference between the two phases, 0.61 pC (0.00052% of
+117.28 nC), so the charge outside the phases is a few tenths of a picocoulomb
+and changes no row.
+
 4. Level shifter (lvlshift)
 ===========================
 
@@ -350,8 +387,8 @@ the delay is 7 ns.
 
 A wrapper with a 34-bit input vector gave outputs stuck at zero in ngspice,
 while a 3-bit test module worked. The Icarus shim of d_cosim drops inputs past
-32 bits. The wrapper now takes 25 bits (clk, rst_n, trig, amp, width and gap),
-and dis_len and anodic_first are set when the bench compiles it.
+32 bits. The wrapper now takes 26 bits (clk, rst_n, safe, trig, amp, width
+and gap), and dis_len and anodic_first are set when the bench compiles it.
 
 5.2 Double clock edges
 ----------------------
@@ -360,6 +397,61 @@ With an adc_bridge of two thresholds (0.6 V and 1.2 V), a clock edge that a
 time step caught between them read as 0 to X to 1, two rising edges, so
 phases came out 10% to 20% short. Every bridge of the benches now has one
 threshold at VDDL/2.
+
+5.3 SAFE as the sequencer's reset
+---------------------------------
+
+stim_seq takes SAFE_L on its input safe, and every register is reset while
+rst_n is low or safe is high. The release of SAFE is not synchronised to the
+clock. In IDLE with no trig edge every register already holds its reset
+value at its input, except the trig synchroniser, whose reset value of ones
+can hide a trig edge but never make one, so a release near a clock edge
+cannot start a pulse or leave a register between two values. The flow
+therefore has no timing check from safe (a false path, with a buf_2 as its
+driving cell), while rst_n keeps the host's timing. With the new input the
+flow, run by ``signoff sim signoff/torvel.toml flow --corner tt --samples
+0`` on commit de10ea6, inserts 30 hold buffers and gives 11.754 ns of setup
+slack (slow), 0.100 ns of hold slack (fast) and no route violation.
+
+Two benches missed the change at first. The trigger bench released rst_n in
+the time step of a rising clock edge, and with the reset now one delta
+later through reset_n, that edge still saw the reset, so the synchroniser
+held its ones and the held-trig case failed. rst_n now falls 300 ns after a
+clock edge. The reset test raised SAFE on a sequencer that rst_n had already
+reset, so a copy with safe left out of the reset still gave no unknown
+output. A second sequencer now starts unknown with rst_n high and is reset
+by SAFE alone, and the case ``tests/cases/safe_unreset.patch`` gives 14
+unknown outputs there (41 failures in the sequencer bench).
+
+5.4 Supply bench with the sequencer
+-----------------------------------
+
+The supply bench runs the sequencer in d_cosim with SAFE_L as its reset,
+and its VDDL sequence is that of the first release. rst_n rises at 2 us and
+stays high. One trig holds FIRST across the loss at 180 us, and a second,
+timed from the corner's VDDL, holds FIRST across the slow trip. The
+measurement fails the run if less than 1.0 mA flows just before either trip,
+so a missed phase cannot pass. At each release the sequencer is in IDLE with
+DIS high, and the peak load current within 1 us of each release (row
+supply_release_peak, at most 18.6 uA) is at most 1.08 uA at the three corners
+(``signoff sim signoff/torvel.toml supply``, commit 6d727a7). The held-phase
+case of the first release is the bench supply_held, which has no row and
+prints its peak and its charge beyond the final current at each release for
+the datasheet.
+
+The first run at tt was voided by a time reversal in the Icarus shim, as in
+note 6.5. With the step limit of 2 us of the bench without the sequencer,
+ngspice rejected a step of 1 us that ended at 834.5 us, the clock edge that
+starts FIRST of the second pulse, and the shim printed "XSPICE time is
+behind vtime". The step limit is now 0.5 us, half the clock period, and the
+three corners run clean. A bench of this kind can meet the failure again
+after a small change, and a corner that meets it stays void until mended.
+
+During the fast VDDL fall of 1 us, SAFE trips late, at VDDL 1.05 V to
+1.11 V, so at ff_hot SAFE_L reaches only about 1.05 V against the 0.99 V
+threshold of the bench's bridge. Were it to stay below the threshold, the
+sequencer would be reset on the way up instead, before the release, and the
+release figures would be the same.
 
 6. Benches
 ==========
@@ -1541,7 +1633,21 @@ signoff/hbridge.toml hbridge`` on the same GDS gave the same two sets, so the
 extraction of the drawn bridge is not repeatable to the last femtofarad, and
 a figure can move by a few parts in a million from one run to the next. The
 GDS that layout/core.py writes also differs from run to run in its bytes. The
-cause was not looked into.
+cause was found later and is below.
+
+Each block's trunks were assigned in the order in which ``layout/wiring.py``
+met the nets of a row, and that walk went over a Python set, whose order
+follows the hash seed of the interpreter. hbridge, the one block with nets
+outside its order list, was therefore drawn with its trunks in another order
+under another seed (PYTHONHASHSEED 7 against 99), so each run of CI drew one
+of several bridges, and the GDS also held the time of writing. The walk now
+follows the order of the pins, the GDS is written without time stamps, and
+``tests/test_layout_repeat.py`` builds the layout under hash seeds 7 and 99
+and twice under one seed and finds equal bytes. Two extractions of one GDS
+were always equal, so the differences of the psrr runs came from two
+bridges, not from the extraction. The bridge now drawn passes its own
+configuration (``signoff run signoff/hbridge.toml`` on commit f83bcb0, SIGNOFF
+PASS, 20,842 um2).
 
 11.6 Phase margin at 27 C
 -------------------------
