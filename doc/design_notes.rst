@@ -1643,9 +1643,11 @@ under another seed (PYTHONHASHSEED 7 against 99), so each run of CI drew one
 of several bridges, and the GDS also held the time of writing. The walk now
 follows the order of the pins, the GDS is written without time stamps, and
 ``tests/test_layout_repeat.py`` builds the layout under hash seeds 7 and 99
-and twice under one seed and finds equal bytes. Two extractions of one GDS
-were always equal, so the differences of the psrr runs came from two
-bridges, not from the extraction. The bridge now drawn passes its own
+and twice under one seed and finds equal bytes. Three runs of ``signoff
+extract signoff/hbridge.toml hbridge`` on one GDS of the new script gave
+equal netlists, while the script of commit 4219547 under seeds 7 and 99 gave
+two netlists (77.7 fF and 78.5 fF in all on dummybot), so the differences of
+the psrr runs came from two bridges, not from the extraction. The bridge now drawn passes its own
 configuration (``signoff run signoff/hbridge.toml`` on commit f83bcb0, SIGNOFF
 PASS, 20,842 um2).
 
