@@ -232,3 +232,137 @@ The review of the whole stage at typical found the cases below.
        and the note now say both (design note 1.2).
      - ``benches/supply.sp`` prints the trip and release of the slow ramp
        (rows supply_trip and supply_release) and of the fast steps.
+
+5. Findings of the review of the first release
+==============================================
+
+The first release (commit 4219547) was reviewed by reading its netlists,
+layouts, benches, plots and sign-off files, by a whole ``.ci/run`` on a clean
+clone with an empty HOME, and by the README's commands in a fresh clone. The
+findings are below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 9 27 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - W1
+     - ``make pulse``, the README's main job, stopped in a fresh clone with
+       "layout of rgc_sink: there is no file build/gds/rgc_sink.gds",
+       because it did not build the layout. ``.ci/run`` built it first, so
+       CI never saw the miss.
+     - serious
+     - Each target builds what it needs (``pulse``, ``pulse-codes``, the
+       crossing runs, the curves and the records build the layout).
+     - ``.ci/run`` runs the README's two commands, ``make test`` and ``make
+       pulse``, before anything else is built.
+   * - W2
+     - ``.ci/run`` took about 80 minutes of wall time for 159 CPU minutes,
+       because two sign-off runs at once left six of eight cores idle. CI
+       stops at 120 minutes, and the second release adds blocks and modes.
+     - serious
+     - The stage's sign-off runs on every core, and the drawn blocks'
+       configurations run beside it on two.
+     - ``.ci/run`` prints its wall and CPU time last (README, Results).
+   * - W3
+     - ``layout/core.py`` drew another hbridge under another Python hash
+       seed, because ``layout/wiring.py`` walked a set of net names. That was
+       the cause of the open finding on extraction repeatability, and a
+       fault's copy could build another bridge than the run it was held
+       against.
+     - serious
+     - The nets are walked in the order of their pins, and the GDS is
+       written without time stamps (design note 11.5).
+     - ``tests/test_layout_repeat.py`` builds the layout under hash seeds 7
+       and 99, and twice under one seed, and finds equal bytes.
+   * - W4
+     - At each SAFE release the supply bench, which held a phase across the
+       VDDL loss, gave a load current of 1.8 mA to 2.4 mA for 1 ns to 3 ns.
+       In a chip the sequencer's flops wake in any state after a VDDL loss.
+     - serious
+     - SAFE is given back at VDDL levels (SAFE_L) and is the sequencer's
+       asynchronous reset beside rst_n (design notes 1.6 and 5.3).
+     - The supply bench runs the sequencer in d_cosim with SAFE_L as its
+       reset, with the row supply_release_peak at every corner; the bench
+       supply_held keeps the held phase as a figure (design note 5.4).
+   * - W5
+     - At ARM the closing TOP_A and the opening discharge switch drove about
+       0.3 mA through the load for a few nanoseconds, outside any phase,
+       and the net charge was counted from FIRST only.
+     - minor
+     - The pulse bench prints the net charge from ARM to the end of
+       DISCHARGE and its part in ARM (design note 3.5).
+     - Figures whole_net_charge_pc and arm_charge_pc of the pulse bench,
+       with known-answer tests in ``tests/test_measure.py``.
+   * - W6
+     - The crossing runs and the pulse plot named commit 1c43159, from
+       before the codes bench became a transient.
+     - minor
+     - Both are run again on the drawn stage, with dac6 and discharge drawn
+       in the crossing configuration.
+     - ``make crossings`` and ``make pulse``, recorded with their commit
+       (design note 8.3, README section 6).
+
+6. Findings of the review of the second release's plan
+======================================================
+
+The plan of the second release (the whole stage drawn, active charge
+balance, four electrodes) was read by a reviewer who had no part in it. Its
+serious findings were fixed in the plan as below. B1 to B4 belong to the
+active charge balance, which is built after this release, and B5 to this
+release.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 9 27 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - B1
+     - HI and LO of the window comparator were sampled straight from a
+       continuous-time comparator. In the last rounds the input sits within
+       2 mV of a threshold, where no delay is bounded, and the state
+       register and the output flops could resolve apart.
+     - serious
+     - HI and LO pass two flops, and a round takes three cycles.
+     - Not built yet: the sequencer bench with HI changing on the sampling
+       edge, and the model's comparator at its threshold.
+   * - B2
+     - BALANCE after TAIL either ran packets into a DAC that had turned off
+       or turned the DAC off under the dummy leg with no other path.
+     - serious
+     - SECOND, BALANCE, TAIL, DISCHARGE, with DAC_EN high to the end of
+       BALANCE and the exit only through TAIL.
+     - Not built yet: the sequencer bench checks that DAC_EN never moves
+       under a diagonal with bal_en set.
+   * - B3
+     - 16 um2 a side gives 2.2 mV to 2.9 mV of offset sigma for the pair
+       alone, so a 20 mV window falls under 10 mV in a 30-sample run.
+     - serious
+     - Sigma of at most 1.7 mV for pair and load, about 100 um2 a side, or a
+       cancelled offset.
+     - Not built yet: the window row with 30 samples at each corner.
+   * - B4
+     - At code 8 a round moves 0.37 mV, so a phase cut to two thirds needs
+       417 us, longer than a 2 kHz period leaves.
+     - serious
+     - bal_code 32 by default, bal_max from the time left, a trig in
+       BALANCE ignored.
+     - Not built yet: the BALANCE bench from 100 mV of each sign, rounds
+       counted.
+   * - B5
+     - The first release already used 140 of its 150 CPU minutes, and the
+       programme of four pulses alone would need about 20 CPU minutes at
+       three corners.
+     - serious
+     - A CI budget for the second release: long records on the model, the
+       pairs of electrodes on nominal devices, one code sweep timed on each
+       newly drawn block first (design note 6.7).
+     - ``.ci/run`` prints its wall and CPU time (README, Results).
