@@ -9,6 +9,7 @@ import klayout.db as db
 
 sys.path.insert(0, str(Path(__file__).parent))
 
+import dac6
 import hbridge
 import lvlshift
 import rgc_sink
@@ -17,6 +18,7 @@ BLOCKS = {
     "hbridge": hbridge.draw,
     "lvlshift": lvlshift.draw,
     "rgc_sink": rgc_sink.draw,
+    "dac6": dac6.draw,
 }
 
 

@@ -311,7 +311,8 @@ def res_high_po(canvas, x, y, w, l):
     y_high = y + l + head
     canvas.rect("poly", x, y_low, x + w, y_high)
     canvas.rect("polyres", x, y, x + w, y + l)
-    canvas.rect("rpm", x - 0.2, y_low - 0.2, x + w + 0.2, y_high + 0.2)
+    rpm = max(0.2, (1.27 - w) / 2)   # rpm.1a: 1.27 um wide at least
+    canvas.rect("rpm", x - rpm, y_low - 0.2, x + w + rpm, y_high + 0.2)
     canvas.rect("npc", x - 0.095, y_low - 0.095, x + w + 0.095, y_high + 0.095)
     heads = []
     for low, high, slot_low in ((y_low, y + 0.08, y - 2.0), (y + l - 0.08, y_high, y + l)):

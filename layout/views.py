@@ -48,7 +48,7 @@ def render(gds, png, width=800):
 
 
 def main():
-    names = sys.argv[1:] or ["lvlshift", "hbridge", "rgc_sink"]
+    names = sys.argv[1:] or ["lvlshift", "hbridge", "rgc_sink", "dac6"]
     for name in names:
         render(Path("build/gds") / f"{name}.gds", Path("doc") / f"layout_{name}.png")
 

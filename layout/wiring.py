@@ -109,10 +109,83 @@ class MetalResistor:
                 Pin((high[0] + high[2]) / 2, high[1], self.nets["b"], 0.26)]
 
 
+class Island:
+    """Transistors of the other kind in a ring and well of their own, inside a row.
+
+    A row of NMOS can so hold a few PMOS whose n-well sits on another supply
+    than VDDH. The island stands at an end of the row, outside the row's
+    implant, and its devices and ring contact rise into the row's channel.
+    """
+
+    MARGIN = 0.6
+
+    def __init__(self, kind, supply, devices, gap=DEVICE_GAP):
+        self.kind = kind
+        self.supply = supply
+        self.devices = devices
+        self.gap = gap
+        self.drawn = None
+
+    def enclosure(self):
+        return self.MARGIN + (WELL_ENC if self.kind == "p" else 0.0) + TAP_WIDTH + TAP_SPACE
+
+    def width(self):
+        inside = sum(device.width() for device in self.devices) + self.gap * (len(self.devices) - 1)
+        return inside + 2 * self.enclosure()
+
+    def height(self):
+        return max(device.w + 0.13 + 0.70 for device in self.devices) + 2 * self.enclosure()
+
+    def draw(self, canvas, kind, x, y):
+        inner_x0 = x + self.enclosure() - TAP_SPACE
+        inner_y0 = y + self.enclosure() - TAP_SPACE
+        dx = inner_x0 + TAP_SPACE
+        dy = inner_y0 + TAP_SPACE + 0.13
+        pins = []
+        diffs = []
+        for device in self.devices:
+            pins += device.draw(canvas, self.kind, dx, dy)
+            diffs.append(device.drawn.diff)
+            dx += device.width() + self.gap
+        inner_x1 = dx - self.gap + TAP_SPACE
+        inner_y1 = dy + max(device.w + 0.13 + 0.70 for device in self.devices) - 0.13 + TAP_SPACE
+        box = (min(d[0] for d in diffs), min(d[1] for d in diffs),
+               max(d[2] for d in diffs), max(d[3] for d in diffs))
+        implant = "nsdm" if self.kind == "n" else "psdm"
+        canvas.rect(implant, box[0] - IMPLANT, box[1] - IMPLANT, box[2] + IMPLANT, box[3] + IMPLANT)
+        if self.kind == "n":
+            canvas.rect("hvntm", box[0] - HVNTM_ENC, box[1] - HVNTM_ENC, box[2] + HVNTM_ENC, box[3] + HVNTM_ENC)
+        contact_x = inner_x0 - TAP_WIDTH / 2
+        outer, pads = tap_ring(canvas, "p" if self.kind == "n" else "n",
+                               inner_x0, inner_y0, inner_x1, inner_y1, contacts=[contact_x])
+        self.drawn = outer
+        for px, py in pads:
+            pins.append(Pin(px, py - 0.16, self.supply, 0.32))
+        return pins
+
+
+class Spacer:
+    """Empty room in a row, so that a device lines up with its partner across the channel."""
+
+    def __init__(self, length):
+        self.length = length
+        self.drawn = None
+
+    def width(self):
+        return self.length
+
+    def height(self):
+        return 0.0
+
+    def draw(self, canvas, kind, x, y):
+        return []
+
+
 class Row:
-    def __init__(self, kind, supply, items, gap=DEVICE_GAP, widths=None, down=False):
+    def __init__(self, kind, supply, items, gap=DEVICE_GAP, widths=None, down=False, offset=0.0):
         self.kind = kind
         self.down = down
+        self.offset = offset
         self.widths = widths or {}
         self.supply = supply
         self.items = items
@@ -207,7 +280,7 @@ class Block:
         longest = max(row.length() for row in self.rows)
         for index, row in enumerate(self.rows):
             shift = (longest - row.length()) / 2 if self.align == "centre" else 0.0
-            self.draw_row(index, row, shift)
+            self.draw_row(index, row, shift + row.offset)
             for pin in row.pins:
                 pin.down = row.down
 

@@ -204,14 +204,4 @@ xsl1n     SAFEL_B  SAFE     VSS      VSS      sky130_fd_pr__nfet_g5v0d10v5 w=0.4
 xsl2p     SAFE_L   SAFEL_B  VDDL     VDDL     sky130_fd_pr__pfet_g5v0d10v5 w=2     l=0.5  ad=0.58 as=0.58 pd=4.58 ps=4.58  $ a few ns into the sequencer's reset tree
 xsl2n     SAFE_L   SAFEL_B  VSS      VSS      sky130_fd_pr__nfet_g5v0d10v5 w=1     l=0.5  ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* ----------------------------------------------------------------------------
-* Wire loads (estimates)
-* ----------------------------------------------------------------------------
-
-cw_gate   GATE   VSS 80f
-cw_tail5  TAIL5  VSS 40f
-cw_tail4  TAIL4  VSS 25f
-cw_dump   DUMP   VSS 30f
-cw_sense  SENSE  VSS 5f
-
 .ends dac6
