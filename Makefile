@@ -28,7 +28,7 @@ $(BUILD)/rtl/reset_seq.vvp: rtl/stim_seq.sv benches/reset_seq.sv
 	iverilog -g2012 -Wall -s reset_seq -o $@ $^
 
 # ----------------------------------------------------------------------------
-# Drawn core: GDS of hbridge, lvlshift and rgc_sink, and their views in doc/
+# Drawn blocks: GDS of hbridge, lvlshift, rgc_sink and dac6, and their views in doc/
 # ----------------------------------------------------------------------------
 
 # PYTHON_EXE must be a Python with the klayout module
