@@ -9,6 +9,7 @@ import klayout.db as db
 
 sys.path.insert(0, str(Path(__file__).parent))
 
+import dac6
 import discharge
 import hbridge
 import lvlshift
@@ -20,6 +21,7 @@ BLOCKS = {
     "lvlshift": lvlshift.draw,
     "rgc_sink": rgc_sink.draw,
     "discharge": discharge.draw,
+    "dac6": dac6.draw,
     "stim_core": stim_core.draw,
 }
 
