@@ -4,6 +4,7 @@
 
 import klayout.db as db
 
+import dac6
 import discharge
 import hbridge
 import lvlshift
@@ -14,31 +15,31 @@ from devices import LABELS, PINS, Canvas, cut_array, snap
 # Floorplan (um)
 # ----------------------------------------------------------------------------
 
-RING_W     = 6.0     # VDDH outside, VSS inside
+RING_W     = 3.0     # VDDH outside, VSS inside
 RING_GAP   = 1.0
 CORE       = 2 * RING_W + RING_GAP + 2.0
 BLOCK_GAP  = 6.0
-LS_PITCH   = 36.0
-LS_Y       = 17.5    # origin of the level-shifter row
-RAIL       = (14.0, 16.0)
-LANE_W     = 0.5
-LANE_PITCH = 1.0
-LANE_Y     = 39.5
+LS_PITCH   = 34.56   # shifters abut, their hvi merged
+LS_Y       = CORE + 2.5
+RAIL       = (CORE - 1.0, CORE + 1.0)
+LANE_Y     = LS_Y + 22.0
+LANE_W     = 0.4
+LANE_PITCH = 0.8
 DROP_W     = 0.5
+CLEAR      = 1.0     # between the centres of two vertical wires of the channel
 TURN       = 1.5     # below a block, where a drop turns from met4 to met3
-
-# dac6 is not drawn yet: its region is held free
-DAC_W, DAC_H = 250.0, 150.0
+NOTCH      = 80.7    # x in the mirrored sink past which its bottom 38 um are empty, hvi spaced
 
 # Load-current wires (um)
-SNK_W       = 6.0
-ELECTRODE_W = 3.0    # electrode wires above the bridge, to the discharge switch
+SNK_W       = 10.0
+ELECTRODE_W = 3.0    # electrode wires over the bridge, to the discharge switch
+ELECTRODE_Y = {"ELA": 5.5, "ELB": 1.5}   # their height above the bridge
 VSS_W       = 10.0   # sink's VSS up to its pin
-VDDH_W      = 10.0   # bridge's VDDH up to its pin
+VDDH_W      = 10.0   # bridge's VDDH up to its pins
 
-# Level shifters, from left to right. The code and enable sit under dac6, the
-# bridge's in the order of its control ports, and DIS under the discharge switch.
-DAC_SHIFTERS    = ["d0", "d1", "d2", "d3", "d4", "d5", "dac_en"]
+# Shifters, left to right: the DAC's in the order of its control ports, the
+# bridge's in the order of its own, and DIS under the discharge switch
+DAC_SHIFTERS    = ["dac_en", "d0", "d1", "d2", "d3", "d4", "d5"]
 BRIDGE_SHIFTERS = ["bot_a", "top_a", "dummy", "bot_b", "top_b", "dis"]
 SHIFTERS        = DAC_SHIFTERS + BRIDGE_SHIFTERS
 
@@ -55,8 +56,19 @@ SHIFTER_TAPS = {
     "OUT_B": (30.0,  "up"),
 }
 
-# Bridge controls: x of each drop in the bridge (um), on its trunk or track
+# Block ports reached from the channel, with x in the block (um) where the
+# drop meets its track: None takes the track's or trunk's centre. dac6's
+# EN and EN_B keep clear of the MIM at x 47 to 66.
 BRIDGE_DROPS = {"BOT_A": None, "TOP_A": None, "DUMMY": 57.3, "BOT_B": 100.0, "TOP_B": 125.0}
+DAC_DROPS = {"EN": 72.0, "EN_B": 68.0, "D0": None, "D0_B": None, "D1": None, "D1_B": None,
+             "D2": None, "D2_B": None, "D3": None, "D3_B": None, "D4": None, "D4_B": None,
+             "D5": None, "D5_B": None, "IOUT": 122.5, "VBN": None, "SAFE": 20.0}
+
+# Stacks down to the bridge's own tracks and the wires up from them, x in the
+# bridge (um). The ELA stack stops short of the DUMMY drop, which rises
+# through its track.
+BRIDGE_STACKS = {"ELA": (47.0, 56.4), "ELB": (75.0, 94.2), "SNK": (63.0, 86.0)}
+ELECTRODE_WIRES = {"ELA": (47.0, 71.5), "ELB": (75.0, 94.2)}
 
 # ----------------------------------------------------------------------------
 # Nets of the top, each a list of block ports and pins
@@ -65,21 +77,24 @@ BRIDGE_DROPS = {"BOT_A": None, "TOP_A": None, "DUMMY": 57.3, "BOT_B": 100.0, "TO
 CONTROLS = {"d0": "D0", "d1": "D1", "d2": "D2", "d3": "D3", "d4": "D4", "d5": "D5",
             "dac_en": "DAC_EN", "top_a": "TOP_A", "top_b": "TOP_B", "bot_a": "BOT_A",
             "bot_b": "BOT_B", "dummy": "DUMMY", "dis": "DIS"}
+DAC_INPUTS = {"dac_en": "EN", "d0": "D0", "d1": "D1", "d2": "D2", "d3": "D3", "d4": "D4", "d5": "D5"}
 
 
 def nets():
     """Every connection of the top: the net and its ends, as block.PORT or pin.NAME."""
     shifters = [f"ls_{name}" for name in SHIFTERS]
     table = [
-        ("VDDH",    ["pin.VDDH", "rgc_sink.VDDH", "hbridge.VDDH", "discharge.VDDH"]
+        ("VDDH",    ["pin.VDDH", "dac6.VDDH", "rgc_sink.VDDH", "hbridge.VDDH", "discharge.VDDH"]
                     + [f"{ls}.VDDH" for ls in shifters]),
-        ("VSS",     ["pin.VSS", "rgc_sink.VSS", "hbridge.VSS", "discharge.VSS"]
+        ("VSS",     ["pin.VSS", "dac6.VSS", "rgc_sink.VSS", "hbridge.VSS", "discharge.VSS"]
                     + [f"{ls}.VSS" for ls in shifters]),
-        ("VDDL",    ["pin.VDDL"] + [f"{ls}.VDDL" for ls in shifters]),
-        ("vbn",     [f"{ls}.VBN" for ls in shifters]),
-        ("safe",    ["discharge.SAFE"] + [f"{ls}.SAFE" for ls in shifters]),
-        ("iout",    ["rgc_sink.IIN"]),
-        ("vbp",     ["rgc_sink.VBP"]),
+        ("VDDL",    ["pin.VDDL", "dac6.VDDL"] + [f"{ls}.VDDL" for ls in shifters]),
+        ("IREF",    ["pin.IREF", "dac6.IREF"]),
+        ("SAFE_L",  ["pin.SAFE_L", "dac6.SAFE_L"]),
+        ("iout",    ["dac6.IOUT", "rgc_sink.IIN"]),
+        ("vbp",     ["dac6.VBP", "rgc_sink.VBP"]),
+        ("vbn",     ["dac6.VBN"] + [f"{ls}.VBN" for ls in shifters]),
+        ("safe",    ["dac6.SAFE", "discharge.SAFE"] + [f"{ls}.SAFE" for ls in shifters]),
         ("snk",     ["rgc_sink.OUT", "hbridge.SNK"]),
         ("ELA",     ["pin.ELA", "hbridge.ELA", "discharge.ELA"]),
         ("ELB",     ["pin.ELB", "hbridge.ELB", "discharge.ELB"]),
@@ -90,9 +105,9 @@ def nets():
         ("h_dummy", ["ls_dummy.OUT", "hbridge.DUMMY"]),
         ("h_dis",   ["ls_dis.OUT", "discharge.DIS"]),
     ]
-    for name in DAC_SHIFTERS:
-        table.append((f"h_{name}", [f"ls_{name}.OUT"]))
-        table.append((f"hb_{name}", [f"ls_{name}.OUT_B"]))
+    for name, port in DAC_INPUTS.items():
+        table.append((f"h_{name}", [f"ls_{name}.OUT", f"dac6.{port}"]))
+        table.append((f"hb_{name}", [f"ls_{name}.OUT_B", f"dac6.{port}_B"]))
     for name, pin in CONTROLS.items():
         table.append((pin, [f"pin.{pin}", f"ls_{name}.IN"]))
     return table
@@ -109,6 +124,7 @@ class Top:
         self.places = {}
         self.wired = []
         self.regions = {}
+        self.verticals = []
 
     def place(self, name, cell, x, y, mirror=False):
         trans = db.DTrans(db.DTrans.M90 if mirror else db.DTrans.R0, db.DVector(snap(x), snap(y)))
@@ -158,13 +174,27 @@ class Top:
     def cuts(self, layer, x0, y0, x1, y1):
         cut_array(self.canvas, layer, x0, y0, x1, y1, 0.2, 0.4, 0.1)
 
-    def stack(self, x0, y0, x1, y1, bottom="met2"):
-        """Vias from bottom up to met4 over a box, with each metal between."""
-        if bottom == "met2":
-            self.cuts("via2", x0, y0, x1, y1)
-            self.rect("met3", x0, y0, x1, y1)
+    def stack(self, x0, y0, x1, y1):
+        """via2 and via3 from met2 up to met4 over a box, with met3 and met4 on it."""
+        self.cuts("via2", x0, y0, x1, y1)
+        self.rect("met3", x0, y0, x1, y1)
         self.cuts("via3", x0, y0, x1, y1)
         self.rect("met4", x0, y0, x1, y1)
+
+    def vertical(self, net, x, y0, y1):
+        """A met4 wire of the channel, kept for the check of their spacing."""
+        self.rect("met4", x - DROP_W / 2, min(y0, y1), x + DROP_W / 2, max(y0, y1))
+        self.verticals.append((net, x, min(y0, y1), max(y0, y1)))
+
+    def clear(self, x, low, high):
+        """The x nearest to x, between low and high, that keeps CLEAR from every
+        vertical wire drawn so far."""
+        for step in range(200):
+            for candidate in (x + 0.25 * step, x - 0.25 * step):
+                taken = [wire[1] for wire in self.verticals + self.planned + self.taps]
+                if low <= candidate <= high and all(abs(candidate - other) >= CLEAR for other in taken):
+                    return snap(candidate)
+        raise ValueError(f"no room for a vertical wire near x = {x:.2f}")
 
     def pin(self, metal, x0, y0, x1, y1, text):
         """A pin of the top: its label and pin box on the wire's end at the edge."""
@@ -199,67 +229,71 @@ def port_box(top, cell, port, trans):
 
 def draw(layout):
     cells = {
+        "dac6": dac6.draw(layout).cell,
         "rgc_sink": rgc_sink.draw(layout).cell,
         "hbridge": hbridge.draw(layout).cell,
         "discharge": discharge.draw(layout).cell,
         "lvlshift": lvlshift.draw(layout).cell,
     }
     top = Top(layout)
-    top.dac = floorplan(top, cells)
+    floorplan(top, cells)
 
-    blocks = [top.extent(name) for name in ("rgc_sink", "hbridge", "discharge")] + [top.dac]
+    blocks = [top.extent(name) for name in ("dac6", "rgc_sink", "hbridge", "discharge")]
     top.width = snap(max(box[2] for box in blocks) + CORE)
     top.height = snap(max(box[3] for box in blocks) + CORE)
     rings(top)
     shifters(top)
-    channel(top, bridge_drops(top) + switch_drops(top))
+    top.planned = []
+    drops = block_drops(top, "dac6", DAC_DROPS) + block_drops(top, "hbridge", BRIDGE_DROPS)
+    drops += switch_drops(top) + [sink_input(top)]
+    channel(top, drops)
+    dac(top)
     sink(top)
     bridge(top)
     electrodes(top)
     switch(top)
-
-    ends = [end for _, group in nets() for end in group]
-    missing = [end for end in ends if end not in top.wired]
-    extra = [end for end in top.wired if end not in ends]
-    if missing or extra:
-        raise ValueError(f"wiring and net list disagree: unwired {missing}, not listed {extra}")
+    check(top)
     return top.canvas
 
 
 def floorplan(top, cells):
     """Blocks left to right in signal order, the shifters in one row below them."""
-    sink_cell, bridge_cell, switch_cell = cells["rgc_sink"], cells["hbridge"], cells["discharge"]
-    x = CORE
-    dac = [x, 0.0, x + DAC_W, 0.0]
-    x += DAC_W + BLOCK_GAP
-
-    # The sink is mirrored, so that its input and bias face dac6 and its
-    # output faces the bridge.
-    box = sink_cell.dbbox()
-    top.place("rgc_sink", sink_cell, x + box.right, CORE - box.bottom, mirror=True)
-    x = top.extent("rgc_sink")[2] + BLOCK_GAP
-
-    # The bridge's SNK track lines up with the sink's OUT trunk, so that the
-    # load current takes one straight wire.
-    out = top.pad("rgc_sink", "OUT")[1]
-    snk = port_box(top, bridge_cell, "SNK", db.DTrans())[1]
-    bridge_y = (out[1] + out[3]) / 2 - (snk[1] + snk[3]) / 2
-    top.place("hbridge", bridge_cell, x - bridge_cell.dbbox().left, bridge_y)
-    left, bottom, right, bridge_top = top.extent("hbridge")
-    dac[1], dac[3] = bottom, bottom + DAC_H
-
-    # The discharge switch sits right of the bridge, its electrode trunks
-    # just under the electrode wires that pass over the bridge.
-    ela = port_box(top, switch_cell, "ELA", db.DTrans())[1]
-    switch_y = bridge_top + 1.5 - 1.0 - ela[3]
-    top.place("discharge", switch_cell, right + BLOCK_GAP - switch_cell.dbbox().left, switch_y)
-
     shifter = cells["lvlshift"]
     for k, name in enumerate(DAC_SHIFTERS):
         top.place(f"ls_{name}", shifter, CORE + k * LS_PITCH, LS_Y)
+    shifters_right = top.extent(f"ls_{DAC_SHIFTERS[-1]}")[2]
+    dac_cell = cells["dac6"]
+    dac_x = CORE - dac_cell.dbbox().left
+
+    # The sink is mirrored, so that its input and bias face dac6 and its
+    # output faces the bridge. The shifters that do not fit under dac6 stand
+    # in the empty bottom corner of the sink.
+    sink_cell = cells["rgc_sink"]
+    box = sink_cell.dbbox()
+    x = max(dac_x + dac_cell.dbbox().right + BLOCK_GAP + box.right, shifters_right + NOTCH)
+    top.place("rgc_sink", sink_cell, x, CORE - box.bottom, mirror=True)
+
+    # The bridge's SNK track lines up with the sink's OUT trunk, so that the
+    # load current takes one straight wire.
+    bridge_cell = cells["hbridge"]
+    out = top.pad("rgc_sink", "OUT")[1]
+    snk = port_box(top, bridge_cell, "SNK", db.DTrans())[1]
+    bridge_y = (out[1] + out[3]) / 2 - (snk[1] + snk[3]) / 2
+    x = top.extent("rgc_sink")[2] + BLOCK_GAP
+    top.place("hbridge", bridge_cell, x - bridge_cell.dbbox().left, bridge_y)
+    left, bottom, right, bridge_top = top.extent("hbridge")
+
+    # dac6 over its shifters and their channel, level with the bridge
+    top.place("dac6", dac_cell, dac_x, bottom - dac_cell.dbbox().bottom)
+
+    # The discharge switch sits right of the bridge, its top just above the
+    # electrode wires that pass over the bridge, which its trunks rise to.
+    switch_cell = cells["discharge"]
+    switch_y = bridge_top + ELECTRODE_Y["ELA"] + ELECTRODE_W + 1.0 - switch_cell.dbbox().top
+    top.place("discharge", switch_cell, right + BLOCK_GAP - switch_cell.dbbox().left, switch_y)
+
     for k, name in enumerate(BRIDGE_SHIFTERS):
         top.place(f"ls_{name}", shifter, left + k * LS_PITCH, LS_Y)
-    return tuple(dac)
 
 
 # ----------------------------------------------------------------------------
@@ -278,12 +312,13 @@ def rings(top):
         top.rect("met4", x1 - w, y0, x1, y1)
         for cx, cy in ((x0, y0), (x1 - w, y0), (x0, y1 - w), (x1 - w, y1 - w)):
             top.cuts("via3", cx, cy, cx + w, cy + w)
-        top.rings[net] = {"bottom": (y0, y0 + w), "top": (y1 - w, y1)}
+        top.rings[net] = {"bottom": (y0, y0 + w), "top": (y1 - w, y1), "left": (x0, x0 + w)}
 
 
 def shifters(top):
-    """Each shifter port rises to met4 on its own track; the supplies, VDDL and
-    the inputs go down to the rings, the rail and the pins at the bottom edge."""
+    """Each used shifter port rises to met4 on its own track. The supplies, VDDL
+    and the inputs go down to the rings, the rail and the pins at the bottom
+    edge; the outputs and the bias go up into the channel."""
     xs = [top.origin(f"ls_{name}")[0] for name in SHIFTERS]
     top.rect("met3", xs[0], RAIL[0], xs[-1] + LS_PITCH, RAIL[1])
 
@@ -292,25 +327,26 @@ def shifters(top):
         ls = f"ls_{name}"
         x0 = top.origin(ls)[0]
         for port, (dx, way) in SHIFTER_TAPS.items():
-            net = {"OUT": f"h_{name}", "OUT_B": f"hb_{name}", "VBN": "vbn", "SAFE": "safe"}.get(port)
             if port == "OUT_B" and name not in DAC_SHIFTERS:
                 continue
             _, (_, ty0, _, ty1) = top.reach(ls, port)
             x, y = x0 + dx, (ty0 + ty1) / 2
             top.stack(x - 0.3, y - 0.3, x + 0.3, y + 0.3)
             if way == "up":
-                top.taps.append((net, x, y))
+                net = {"OUT": f"h_{name}", "OUT_B": f"hb_{name}", "VBN": "vbn", "SAFE": "safe"}[port]
+                top.taps.append((net, x, y + 0.3))
                 continue
             low, high = {"VSS": top.rings["VSS"]["bottom"], "VDDH": top.rings["VDDH"]["bottom"],
                          "VDDL": RAIL, "IN": (0.0, 1.0)}[port]
-            top.rect("met4", x - DROP_W / 2, low, x + DROP_W / 2, y + 0.3)
+            top.vertical(port, x, low, y + 0.3)
             if port == "IN":
                 top.pin("met4", x - DROP_W / 2, low, x + DROP_W / 2, high, CONTROLS[name])
             else:
                 top.cuts("via3", x - DROP_W / 2, low, x + DROP_W / 2, high)
 
-    # VDDL pin, under the sink where no shifter is
-    x = (top.extent("rgc_sink")[0] + top.extent("rgc_sink")[2]) / 2
+    # VDDL pin, under the sink where no shifter stands
+    sink_left, _, sink_right, _ = top.extent("rgc_sink")
+    x = (sink_left + NOTCH + sink_right) / 2
     top.rect("met4", x - 1.0, 0.0, x + 1.0, RAIL[1])
     top.cuts("via3", x - 1.0, RAIL[0], x + 1.0, RAIL[1])
     top.pin("met4", x - 1.0, 0.0, x + 1.0, 1.0, "VDDL")
@@ -320,23 +356,26 @@ def shifters(top):
 # Channel between the shifters and the blocks
 # ----------------------------------------------------------------------------
 
-def bridge_drops(top):
-    """The bridge's controls, on met3 up from just below the bridge."""
+def block_drops(top, name, table):
+    """A block's controls, on met3 up from just below the block to each port:
+    onto a met3 trunk, or through via2 onto a met2 track."""
     drops = []
-    ox = top.origin("hbridge")[0]
-    turn = top.extent("hbridge")[1] - TURN
-    for port, dx in BRIDGE_DROPS.items():
-        metal, (x0, y0, x1, y1) = top.reach("hbridge", port)
-        net = "h_" + port.lower()
+    ox = top.origin(name)[0]
+    turn = top.extent(name)[1] - TURN
+    owner = {end.split(".", 1)[1]: net for net, group in nets() for end in group
+             if end.startswith(f"{name}.")}
+    for port, dx in table.items():
+        metal, (x0, y0, x1, y1) = top.reach(name, port)
         if metal == "met3":
             x = (x0 + x1) / 2
             top.rect("met3", x0, turn - 0.3, x1, y1)
         else:
-            x = ox + dx
+            x = (x0 + x1) / 2 if dx is None else top.clear(ox + dx, x0 + 0.3, x1 - 0.3)
             top.rect("met3", x - 0.3, turn - 0.3, x + 0.3, y1)
             top.cuts("via2", x - 0.3, y0, x + 0.3, y1)
         top.cuts("via3", x - 0.3, turn - 0.3, x + 0.3, turn + 0.3)
-        drops.append((net, x, turn + 0.3))
+        top.planned.append((owner[port], x, turn, turn))
+        drops.append((owner[port], x, turn + 0.3))
     return drops
 
 
@@ -351,20 +390,27 @@ def switch_drops(top):
     return drops
 
 
+def sink_input(top):
+    """IIN: the sink's input trunk ends just above the channel, over the
+    shifters in its corner, and takes a drop at its lower end."""
+    _, (x0, y0, x1, y1) = top.reach("rgc_sink", "IIN")
+    top.cuts("via3", x0, y0, x1, y0 + 1.2)
+    top.rect("met4", x0, y0, x1, y0 + 1.2)
+    return ("iout", (x0 + x1) / 2, y0 + 1.2)
+
+
 def channel(top, drops):
-    """One met3 track for each control net, and met4 wires into it from the
-    shifters below and the blocks above. vbn and safe take the two lowest
-    tracks the whole length of the row, on met4 where they pass under the sink."""
+    """One met3 track for each net between the shifters and the blocks, with
+    met4 wires into it from the shifters below and the blocks above. vbn and
+    safe take the two lowest tracks the length of the row, on met4 where they
+    pass under the sink."""
     ends = {}
     for net, x, y in top.taps + drops:
         ends.setdefault(net, []).append((x, y))
-
-    lanes = []
-    where = {}
-    for net in ("vbn", "safe"):
-        where[net] = len(lanes)
-        lanes.append([])
     spans = {net: (min(x for x, _ in group) - 0.5, max(x for x, _ in group) + 0.5) for net, group in ends.items()}
+
+    lanes = [["vbn"], ["safe"]]
+    where = {"vbn": 0, "safe": 1}
     for net in sorted((n for n in spans if n not in where), key=lambda n: (spans[n][0], n)):
         low, high = spans[net]
         for index in range(2, len(lanes)):
@@ -375,44 +421,93 @@ def channel(top, drops):
             index = len(lanes) - 1
         lanes[index].append(net)
         where[net] = index
-    top_lane = LANE_Y + len(lanes) * LANE_PITCH
-    if top_lane > top.extent("hbridge")[1] - TURN - 0.5:
-        raise ValueError(f"{len(lanes)} channel tracks do not fit under the bridge")
 
-    sink_left, _, sink_right, _ = top.extent("rgc_sink")
+    # The tracks pass under the sink's input trunk, in its empty corner.
+    ceiling = top.pad("rgc_sink", "IIN")[1][1] - 0.3
+    if LANE_Y + len(lanes) * LANE_PITCH > ceiling:
+        raise ValueError(f"{len(lanes)} channel tracks do not fit under the sink's input")
+
+    # vbn and safe on met4 between the last wire of dac6's side and the first
+    # of the bridge's, where no other wire crosses them
+    middle = top.extent("rgc_sink")[2]
+    a = max(x for _, x, _ in top.taps + drops if x < middle) + CLEAR
+    b = min(x for _, x, _ in top.taps + drops if x > middle) - CLEAR
     for net, group in ends.items():
         y0 = LANE_Y + where[net] * LANE_PITCH
         y1 = y0 + LANE_W
         low, high = spans[net]
         if net in ("vbn", "safe"):
-            # met4 under the sink, met3 on either side
-            a, b = sink_left - 2.0, sink_right + 2.0
-            top.rect("met3", low, y0, a + 1.0, y1)
+            top.rect("met3", low, y0, a + 0.6, y1)
             top.rect("met4", a, y0, b, y1)
-            top.rect("met3", b - 1.0, y0, high, y1)
-            top.cuts("via3", a, y0, a + 1.0, y1)
-            top.cuts("via3", b - 1.0, y0, b, y1)
+            top.rect("met3", b - 0.6, y0, high, y1)
+            top.cuts("via3", a, y0, a + 0.6, y1)
+            top.cuts("via3", b - 0.6, y0, b, y1)
         else:
             top.rect("met3", low, y0, high, y1)
         for x, y in group:
-            top.rect("met4", x - DROP_W / 2, min(y, y0), x + DROP_W / 2, max(y, y1))
+            top.vertical(net, x, y, y0 if y > y1 else y1)
             top.cuts("via3", x - DROP_W / 2, y0, x + DROP_W / 2, y1)
 
 
 # ----------------------------------------------------------------------------
-# Sink, bridge and discharge switch
+# dac6, sink, bridge and discharge switch
 # ----------------------------------------------------------------------------
 
+def dac(top):
+    """dac6's supplies, pins and bias. VSS, IREF and SAFE_L leave its bottom
+    channel to the left on met3; VDDL drops to the rail between the shifters'
+    wires; VDDH rises from its top track to the ring."""
+    edge = top.rings["VDDH"]["left"][0]
+    ring = top.rings["VSS"]["left"]
+    for port, target in (("VSS", ring[0]), ("IREF", edge), ("SAFE_L", edge)):
+        _, (x0, y0, x1, y1) = top.reach("dac6", port)
+        top.cuts("via2", x0, y0, min(x1, x0 + 1.0), y1)
+        top.rect("met3", target, y0, min(x1, x0 + 1.0), y1)
+        if port == "VSS":
+            top.cuts("via3", ring[0], y0, ring[1], y1)
+        else:
+            top.pin("met3", target, y0, target + 1.0, y1, port)
+
+    # VDDL: met3 down out of dac6, met4 down through the channel and the row
+    _, (x0, y0, x1, y1) = top.reach("dac6", "VDDL")
+    turn = top.extent("dac6")[1] - TURN
+    x = top.clear((x0 + x1) / 2, x0 + 0.3, x1 - 0.3)
+    top.cuts("via2", x - 0.3, y0, x + 0.3, y1)
+    top.rect("met3", x - 0.3, turn - 0.3, x + 0.3, y1)
+    top.cuts("via3", x - 0.3, turn - 0.3, x + 0.3, turn + 0.3)
+    top.vertical("VDDL", x, RAIL[0], turn + 0.3)
+    top.cuts("via3", x - DROP_W / 2, RAIL[0], x + DROP_W / 2, RAIL[1])
+
+    # VDDH: a stack on the top track, met4 up to the ring
+    _, vddh = top.reach("dac6", "VDDH")
+    tracks = [polygon.bbox().to_dtype(top.layout.dbu) for polygon in top.region(top.places["dac6"][0], "met2").each()]
+    ox, oy = top.origin("dac6")
+    top_track = max((box for box in tracks if box.width() > 100.0), key=lambda box: box.top)
+    x0, y0, y1 = ox + top_track.left + 10.0, oy + top_track.bottom, oy + top_track.top
+    top.stack(x0, y0, x0 + 2.0, y1)
+    ring = top.rings["VDDH"]["top"]
+    top.rect("met4", x0, y0, x0 + 2.0, ring[1])
+    top.cuts("via3", x0, ring[0], x0 + 2.0, ring[1])
+
+    # VBP: from dac6's trunk up over the block and across to the sink's pad
+    _, (x0, y0, x1, y1) = top.reach("dac6", "VBP")
+    _, pad = top.reach("rgc_sink", "VBP")
+    top.cuts("via3", x0, y1 - 4.0, x1, y1)
+    top.rect("met4", x0, y1 - 4.0, x1, pad[3])
+    top.rect("met4", x0, pad[1], pad[2], pad[3])
+    top.cuts("via3", *pad)
+
+
 def sink(top):
-    """SNK to the bridge, VSS up to its pin, VDDH to the ring, and the input and
-    bias brought out to the side that faces dac6."""
+    """SNK to the bridge, VSS up to its pin and VDDH to the ring."""
     # SNK: the sink's OUT trunk to the bridge's SNK track, one met4 wire
     _, out = top.reach("rgc_sink", "OUT")
     _, snk = top.reach("hbridge", "SNK")
     ox = top.origin("hbridge")[0]
+    s0, s1 = BRIDGE_STACKS["SNK"]
     y = (snk[1] + snk[3]) / 2
-    top.stack(ox + 63.0, snk[1], ox + 86.0, snk[3])
-    top.rect("met4", out[0], y - SNK_W / 2, ox + 86.0, y + SNK_W / 2)
+    top.stack(ox + s0, snk[1], ox + s1, snk[3])
+    top.rect("met4", out[0], y - SNK_W / 2, ox + s1, y + SNK_W / 2)
     top.cuts("via3", *out)
 
     # VSS: via3 along the upper half of the trunk, above the SNK wire, and
@@ -430,7 +525,7 @@ def sink(top):
     top.cuts("via3", x0, ring[0], x0 + VSS_W, ring[1])
     top.pin("met4", x0, top.height - 1.0, x0 + VSS_W, top.height, "VSS")
 
-    # VDDH: met4 out of the side, then up in the gap to the ring
+    # VDDH: met4 out of the side facing dac6, then up in the gap to the ring
     _, vddh = top.reach("rgc_sink", "VDDH")
     top.cuts("via3", *vddh)
     gap = top.extent("rgc_sink")[0] - BLOCK_GAP / 2
@@ -439,15 +534,6 @@ def sink(top):
     top.rect("met4", gap - 0.5, vddh[1], gap + 0.5, ring[1])
     top.cuts("via3", gap - 0.5, ring[0], gap + 0.5, ring[1])
 
-    # IIN and VBP, brought to the sink's side for dac6
-    side = top.extent("rgc_sink")[0] - 1.0
-    _, iin = top.reach("rgc_sink", "IIN")
-    y = (iin[1] + iin[3]) / 2
-    top.rect("met3", side, y - 0.5, iin[2], y + 0.5)
-    _, vbp = top.reach("rgc_sink", "VBP")
-    top.cuts("via3", *vbp)
-    top.rect("met4", side, vbp[1], vbp[2], vbp[3])
-
 
 def bridge(top):
     """The bridge's VDDH trunks and right VSS trunk, up on met4 to the rings."""
@@ -455,6 +541,7 @@ def bridge(top):
     left = twin(top, "hbridge", vddh)
     vddh_ring = top.rings["VDDH"]["top"]
     vss_ring = top.rings["VSS"]["top"]
+
     # Each trunk has a wire up to a pin of its own, widened over the trunks
     # beside it; the right one stops short of the VSS trunk.
     wires = ((left[0], left[2], left[0], left[0] + VDDH_W),
@@ -489,21 +576,19 @@ def electrodes(top):
     the bridge on met3 to the discharge switch's electrode trunks."""
     ox = top.origin("hbridge")[0]
     bridge_top = top.extent("hbridge")[3]
-    _, ela = top.reach("hbridge", "ELA")
-    _, elb = top.reach("hbridge", "ELB")
-    wires = {
-        "ELA": (ela, (ox + 47.0, ox + 56.4), (ox + 47.0, ox + 71.5), bridge_top + 5.5),
-        "ELB": (elb, (ox + 75.0, ox + 94.2), (ox + 75.0, ox + 94.2), bridge_top + 1.5),
-    }
-    for net, (track, (s0, s1), (v0, v1), y) in wires.items():
-        top.stack(s0, track[1], s1, track[3])
-        top.rect("met4", v0, track[1], v1, top.height)
-        top.pin("met4", v0, top.height - 1.0, v1, top.height, net)
+    for net, dy in ELECTRODE_Y.items():
+        y = bridge_top + dy
+        _, track = top.reach("hbridge", net)
+        s0, s1 = BRIDGE_STACKS[net]
+        v0, v1 = ELECTRODE_WIRES[net]
+        top.stack(ox + s0, track[1], ox + s1, track[3])
+        top.rect("met4", ox + v0, track[1], ox + v1, top.height)
+        top.pin("met4", ox + v0, top.height - 1.0, ox + v1, top.height, net)
 
         # over the bridge to the switch, and up its trunk
         _, trunk = top.reach("discharge", net)
-        top.rect("met3", v0, y, trunk[2], y + ELECTRODE_W)
-        top.cuts("via3", v0, y, v1, y + ELECTRODE_W)
+        top.rect("met3", ox + v0, y, trunk[2], y + ELECTRODE_W)
+        top.cuts("via3", ox + v0, y, ox + v1, y + ELECTRODE_W)
         top.rect("met3", trunk[0], trunk[1], trunk[2], y + ELECTRODE_W)
 
 
@@ -515,3 +600,25 @@ def switch(top):
         top.cuts("via3", x0, y0, x1 - 0.2, y1)
         top.rect("met4", x0, y0, x1 - 0.2, ring[1])
         top.cuts("via3", x0, ring[0], x1 - 0.2, ring[1])
+
+
+# ----------------------------------------------------------------------------
+# Checks of the wiring against the net list
+# ----------------------------------------------------------------------------
+
+def check(top):
+    """Every end of the net list wired and nothing else, and no two vertical
+    wires of the channel closer than CLEAR where they run side by side, of
+    one net or of two."""
+    ends = [end for _, group in nets() for end in group]
+    missing = [end for end in ends if end not in top.wired]
+    extra = [end for end in top.wired if end not in ends]
+    if missing or extra:
+        raise ValueError(f"wiring and net list disagree: unwired {missing}, not listed {extra}")
+    wires = sorted(top.verticals, key=lambda wire: wire[1])
+    for k, (net, x, y0, y1) in enumerate(wires):
+        for other, ox, oy0, oy1 in wires[k + 1:]:
+            if ox - x >= CLEAR:
+                break
+            if oy0 < y1 and y0 < oy1 and not (other == net and ox == x):
+                raise ValueError(f"vertical wires of {net} and {other} too close at x = {x:.2f}")

@@ -48,7 +48,7 @@ def render(gds, png, width=800):
 
 
 def main():
-    names = sys.argv[1:] or ["lvlshift", "hbridge", "rgc_sink", "dac6", "discharge"]
+    names = sys.argv[1:] or ["lvlshift", "hbridge", "rgc_sink", "dac6", "discharge", "stim_core"]
     for name in names:
         render(Path("build/gds") / f"{name}.gds", Path("doc") / f"layout_{name}.png")
 
