@@ -93,11 +93,37 @@ def block_deck(folder, source, header, netlist, cells):
     return deck
 
 
+def defines(netlist, name):
+    """Whether a netlist file holds the subcircuit name."""
+    path = Path(netlist)
+    if not path.is_file():
+        return False
+    return re.search(rf"^\.subckt\s+{name}\s", path.read_text(errors="replace"), re.MULTILINE | re.IGNORECASE) is not None
+
+
+def stage_include(folder, netlist):
+    """The pulse bench's stage include, as signoff would resolve it.
+
+    signoff drops a deck's own copy of a listed cell. Where the netlist holds
+    the extracted stim_core, the copy of the stage written here leaves out
+    the schematic's include, so that stim_core is defined once.
+    """
+    benches = ROOT / "benches"
+    if not defines(netlist, "stim_core"):
+        return benches / "stage.inc"
+    core = (benches / "core.inc").read_text().replace(".include dut.inc", "")
+    dut = (benches / "dut.inc").read_text().replace(".include ../spice/stim_core.spice", "")
+    stage = folder / "stage_extracted.inc"
+    stage.write_text(f".include {benches / 'supplies.inc'}\n{core}\n{dut}\n")
+    return stage
+
+
 def pulse_deck(folder, header, netlist, cells, width):
     """The pulse bench at a given width, as signoff would run it."""
     text = (ROOT / "benches" / "pulse.sp").read_text()
+    stage = stage_include(folder, netlist)
     replacements = [
-        (r"^\.include stage\.inc$", f".include {ROOT / 'benches' / 'stage.inc'}"),
+        (r"^\.include stage\.inc$", f".include {stage}"),
         (r"^\.param width=100$", f".param width={width}"),
         (r"\$ROOT/build/rtl/stim_seq_cosim\.vvp", COSIM.name),
     ]
@@ -154,7 +180,8 @@ def main():
 
     try:
         (folder / ".spiceinit").write_text(SPICEINIT)
-        buffer = standard_cell("sky130_fd_sc_hd__buf_2")
+        # the control buffer comes from the netlist where it is a listed cell
+        buffer = "" if defines(netlist, "sky130_fd_sc_hd__buf_2") else standard_cell("sky130_fd_sc_hd__buf_2")
         cost = {}
 
         # Block runs and parameters

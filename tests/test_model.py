@@ -391,3 +391,25 @@ def test_pulse_deck_names_the_sequencer_without_a_folder(tmp_path):
     assert re.search(r"(?m)^\.param width=20$", deck.read_text())
     # SAFE_L of the stage reaches the sequencer, as in the pulse bench
     assert re.search(r"(?m)^aadc \[rst_n safe_l trig$", deck.read_text())
+
+
+def test_pulse_deck_takes_the_extracted_stage_from_the_netlist(tmp_path):
+    # stim_core defined twice would leave ngspice to pick one
+    import bench
+
+    cells = tmp_path / "cells.spice"
+    cells.write_text(".subckt stim_core VDDH VDDL VSS\n.ends stim_core\n")
+    deck = bench.pulse_deck(tmp_path, "header.spice", str(cells), "", 20)
+    stage = tmp_path / "stage_extracted.inc"
+    assert f".include {stage}" in deck.read_text().splitlines()
+    text = stage.read_text()
+    assert "stim_core.spice" not in text
+    assert re.search(r"(?m)^xdut vddh vddl 0 iref ela elb", text)
+    assert re.search(r"(?m)^xbuf_d0 ", text)
+
+    plain = tmp_path / "plain"
+    plain.mkdir()
+    (plain / "cells.spice").write_text(".subckt dac6 VDDH\n.ends dac6\n")
+    deck = bench.pulse_deck(plain, "header.spice", str(plain / "cells.spice"), "", 20)
+    assert not (plain / "stage_extracted.inc").exists()
+    assert any(line.endswith("benches/stage.inc") for line in deck.read_text().splitlines())
