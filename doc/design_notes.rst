@@ -962,11 +962,20 @@ output impedance, by less than 0.001%.
 
 The first sink drew its units as four fingers (10 um for the mirror,
 12.5 um for the cascodes). The kit's g5v0d10v5 models are binned by width,
-with one bin from 20 um to 100 um, so the fingers were simulated with other
-model parameters than the schematic's 40 um and 50 um units. The stage's
+with one bin from 20 um to 1,000 um at lengths from 0.5 um to 3 um, so the
+fingers were simulated with other model parameters than the schematic's
+40 um and 50 um units. The stage's
 rout bench (tt, VDDH 3.0 V) fell from 141.4 MOhm and 61.7 MOhm with every
 block a schematic (commit 54e639b) to 124.4 MOhm and 56.4 MOhm at -20 C and
 85 C (commit 3aae162). The units are now two fingers of 20 um and 25 um.
+
+The bridge's switches are fingers of 10 um, in the bin below 20 um, while
+the schematic's switches are wider. Their resistance barely moves: 24.3 Ohm
+to 25.9 Ohm on the schematic against 24.1 Ohm to 26.4 Ohm extracted
+(ss_cold, VDDH 3.0 V, the bench of hbridge's own configuration), so they
+were left as drawn. The discharge switch's fingers are 25 um, in the
+schematic's bin, and dac6's steering switches and dump diode are fingers of
+about 4 um (section 7.9).
 
 7.6 Wiring of the level-shifter latch
 -------------------------------------
@@ -1041,6 +1050,135 @@ and once extracted, without mismatch. Both read a full scale of 1.17305 mA
 in each polarity, a largest DNL of 0.0028 LSB and a largest INL of
 0.0035 LSB.
 
+
+7.9 DAC (dac6)
+--------------
+
+dac6 is drawn by ``layout/dac6.py`` with the same rows, channels and trunks
+as the core. The 16 reference units, the 63 DAC units, the detector load
+and the two VBN units fill an array of 7 by 13 cells inside a full ring of
+dummies (9 rows by 15 columns, 53 dummies with every terminal on VDDH). Bit 0
+sits at the centre, and every other group takes pairs of cells that mirror
+each other through the centre, so each bit, the reference and the VBN tap
+share one centroid. The detector load takes one cell of a pair and a dummy
+the other. GATE runs as a met2 track along each channel of the array. Rows
+drawn upside down are shifted sideways by 2 um, so that their risers fall
+between those of the row below, with signs that keep the point symmetry. A
+PMOS row under the array holds the detector, the enable gates and the
+steering pairs in bit order, and faces an NMOS row that also holds the pin
+resistor and the down-shifter's PMOS in their VDDL n-well. The 30 um and
+8 um MIMs sit over the array and the 15 um delay MIM over the periphery's
+channel.
+
+Every unit is one finger, as in the schematic, and the extracted netlist
+holds the 82 units as 82 devices of w = 2 um, l = 8 um, none with m, so each
+has its own mismatch draw. The steering switches and the dump diode are
+fingers of about 4 um, because single fingers would stand 8 um to 32 um
+tall, and so fall in another model bin than the schematic's devices. In the
+schematic at tt that moved the currents of codes 8, 16, 32 and 63 by 0.010%
+to 0.017% (10 nA, 0.005 LSB at most). Two failures were met on the way.
+Magic's full rules need 2 um between high-voltage n-wells, and the first
+stacked rows stood 1.4 um apart, so the VDDH wells of stacked rows are now
+merged. The 0.69 um pin resistor had its rpm narrower than rpm.1a allows
+(1.27 um), and the resistor drawing now widens it.
+
+The block is 17,418 um2 with 2,304 fF of wiring. GATE carries 385 fF
+(183 fF of it to VDDH) against the schematic's estimate of 80 fF to ground,
+and TAIL5 177 fF against 40 fF. The block's own row, IOUT at code 63 into a
+diode the size of the sink's input side, reads 117.33 uA at tt, 116.85 uA at
+ss_cold and 117.76 uA at ff_hot (``signoff run signoff/dac6.toml`` on commit
+332c7b7), against 117.32 uA for the schematic at tt. The planted fault
+``tests/faults/dac6_unit_on_dump.patch`` draws the first unit of bit 5 in
+the lowest row with its drain on DUMP, and LVS finds 35 PMOS groups against
+36. Once the drawn dac6 replaced the schematic in the stage, the fault
+``msb_steering_swapped.patch``, which swapped the drains in the schematic
+alone, was no longer caught, so it now swaps them in the layout script too.
+A copy with it applied reads 57.72 nC from the model against 117.30 nC.
+
+7.10 Discharge switch (discharge)
+---------------------------------
+
+The transmission gate is drawn as 4 NMOS and 8 PMOS fingers of 25 um, with
+its driver beside it. ELA, ELB, VDDH and VSS are 3 um wide, and each source
+and drain column reaches its track through an array of nine via1. The
+switch's row is its largest resistance with 50 mV across while the common
+mode is ramped from 0.1 V to VDDH less 0.1 V. The weakest point is not at
+VDDH/2 but where the NMOS has faded and the PMOS is still weak, at 1.75 V
+(ss_cold), 2.15 V (tt) and 2.5 V (ff_hot), so a reading at VDDH/2 would be
+79 Ohm at ss_cold instead of 121 Ohm. The row reads 121.77 Ohm at ss_cold,
+68.3 Ohm at tt and 54.3 Ohm at ff_hot (commit 68ab091), against 121.60 Ohm
+for the schematic at ss_cold. Its wires add 0.75 Ohm through the NMOS and
+0.88 Ohm through the PMOS in tracks and trunk vias, and at most 5.3 Ohm with
+the via1 arrays, risers and a third of each finger's column, which
+extraction, capacitance only, leaves out. The block is 2,806 um2.
+
+7.11 Top (stim_core)
+--------------------
+
+``layout/stim_core.py`` places dac6, rgc_sink (mirrored, so that its input
+and bias face dac6 and its output the bridge), hbridge and discharge from
+left to right, and the 13 level shifters in one row under them, abutted, on
+the VDDL side. The last two shifters of the DAC stand in the sink's empty
+lower left corner. VDDH and VSS are rings of 3 um, and every wire comes from
+one list of nets in the script. The script refuses to build when an end is
+unwired or two channel wires are closer than 1 um. The macro is
+124,941 um2 (586.0 um by 213.2 um), against the aim of about 0.1 mm2. The
+sink's height of 195 um sets the macro's height, and the seventh DAC shifter
+forces a gap of 22 um between dac6 and the sink. The macro's configuration
+(``signoff/stim_core.toml``) runs both DRC decks, LVS against
+``spice/stim_core.spice`` (557 devices, 20 ports), the LEF that ``make lef``
+writes with Magic (20 pins, all other metal as obstruction), and the
+full-scale current of the extracted top from one operating point, with every
+latch checked: 1.1732 mA at tt, 1.1684 mA at ss_cold and 1.1774 mA at ff_hot
+(commit 34863d7).
+
+The load current's path through the top's wires adds 1.58 Ohm, or 1.8 mV at
+1.17 mA, to the 1.5 Ohm of the bridge (section 7.4), 3.3 mV of the 0.19 V of
+headroom margin in all.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Wire
+     - Drawn
+     - Resistance
+   * - VDDH
+     - 10 um of met4, each bridge trunk fed from a pin of its own
+     - 0.27 Ohm
+   * - ELB
+     - 19.2 um
+     - 0.26 Ohm
+   * - ELA
+     - 24.5 um
+     - 0.22 Ohm
+   * - SNK
+     - 10 um of met4, straight from the sink's OUT to the bridge
+     - 0.54 Ohm
+   * - VSS
+     - 10 um, the sink's trunk straight up to its pin
+     - 0.30 Ohm
+
+The wires of 3 um of met3 over the bridge to the discharge switch add about
+4 Ohm to the discharge path, which carries no load current. The first cuts
+met five faults of DRC or LVS. vbn and safe crossed under the sink on met4
+over two shifter outputs, and LVS merged 23 nets; the met4 stretch now runs
+only between the last wire on dac6's side and the first on the bridge's. A
+control drop of the bridge ended 0.64 um from a wire of its own net (m4.2),
+and drops now avoid the shifters' wires. The shifter in the sink's corner
+stood 0.36 um from the sink's hvi (hvi.2a needs 0.7 um) and is set back. A
+shifter pitch of 34.6 um left a gap of 0.04 um in hvi; at 34.56 um the
+shifters abut and their hvi merges. Wires narrowed for spacing no longer
+enclosed their via3 (m4.3), and the via arrays now fill the narrowed wire.
+
+With stim_core listed by its layout in ``signoff/torvel.toml``, signoff
+simulates it as one flat extracted netlist (902 devices and 2,228
+capacitors at tt), in place of the leaves, and renames the benches'
+hierarchical probes (xdut.xls_d0.x becomes xdut.xls_d0_x). The compliance
+bench at tt gave the same figures as with the leaves listed, to the fifth
+digit. Every bench of the stage therefore runs on the extracted top, with the
+wires between the blocks. The control buffers of the benches are listed too,
+with the kit's layout extracted (``parasitics = "c"``), so that no part of a
+bench's netlist is a schematic.
 
 8. Crossings
 ============
