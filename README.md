@@ -9,13 +9,14 @@ single-stage PMOS-input differential pair, and between the two phases a dummy
 leg carries the sink current to VDDH, so the cascode loop never opens and the
 DAC never switches at a phase edge. Thirteen cross-coupled level shifters bring
 the 1.8 V controls up to VDDH, a passive-discharge switch shorts the electrodes
-after each pulse, and a SystemVerilog sequencer runs the phases. Every device
-is a g5v0d10v5 transistor or a kit resistor or capacitor. VDDH is 3.0 V to
-3.6 V, VDDL is 1.62 V to 1.98 V, and the range of temperature is -20 C to
-85 C. The core (hbridge, lvlshift and rgc_sink) is drawn by one klayout.db
-script, and every row of the sign-off is judged with the three blocks
-extracted from their layout; dac6, discharge and the control buffers are
-simulated from their schematics. A real-number SystemVerilog model of the
+after each pulse, and a SystemVerilog sequencer runs the phases. SAFE, raised
+by the DAC's VDDL detector, is returned at VDDL levels (SAFE_L) as the
+sequencer's reset. Every device is a g5v0d10v5 transistor or a kit resistor or
+capacitor. VDDH is 3.0 V to 3.6 V, VDDL is 1.62 V to 1.98 V, and the range of
+temperature is -20 C to 85 C. Every analog block and the top, stim_core, are
+drawn by one klayout.db script, and the stage is a macro of 0.125 mm2 with a
+LEF. Every row of the sign-off is judged on the top extracted from its layout,
+with the wires between the blocks. A real-number SystemVerilog model of the
 stage takes its parameters from block simulations at each corner and is held
 against a transistor pulse. The sequencer has a self-checking bench around
 the model and a reset test in Icarus, and goes through the stock OpenROAD
@@ -37,7 +38,7 @@ flow on sky130_fd_sc_hd. The IP's datasheet is `doc/datasheet.rst`.
  D[5:0] DAC_EN                      TOP_A TOP_B BOT_A BOT_B DUMMY       DIS
     \___________ 13 level shifters (VDDL to VDDH) ________________________/
                                     ^
-                       stim_seq (SystemVerilog, VDDL, 1 MHz clock)
+       stim_seq (SystemVerilog, VDDL, 1 MHz clock, reset by SAFE_L from dac6)
 ```
 
 ## 2. Operation
@@ -61,7 +62,9 @@ whenever no diagonal does, so the DAC never switches at a phase edge.
 
 With anodic_first high, A and B trade places. D[5:0] carries amp from ARM
 to TAIL and 0 otherwise. Only a rising edge of trig seen in IDLE starts a
-pulse, and settings are taken at its start.
+pulse, and settings are taken at its start. rst_n low or SAFE_L high resets
+the sequencer at once into IDLE, so every VDDL loss ends with the electrodes
+shorted.
 
 ## 3. Results
 
@@ -140,30 +143,41 @@ each on average), the flow of the sequencer 6.8 minutes, and the model bench
 about 2 minutes a corner, most of it in its transistor pulse (design notes
 sections 6.6, 9.2 and 10.4).
 
-## 4. Drawn core
+## 4. Drawn stage
 
-`layout/core.py`, run by a Python with the klayout module, writes
-`build/gds/hbridge.gds`, `lvlshift.gds` and `rgc_sink.gds`. Its drawing
+`layout/core.py`, run by a Python with the klayout module, writes the GDS of
+every block and of the top into `build/gds/`, and `make lef` writes the
+macro's LEF (`build/lef/stim_core.lef`) from it with Magic. The drawing
 functions (a multi-finger MOS of each kind, a tap ring, a via stack, a poly
-and a metal resistor, a MIM capacitor) are in `layout/devices.py`, and each
-block's placement is a module of its own. Each block has a configuration of
-its own (`signoff/hbridge.toml`, `lvlshift.toml`, `rgc_sink.toml`): both DRC
-decks (KLayout and Magic), LVS with Magic and Netgen, and one row on the
-block alone at the three corners of the locked limits. Design notes section
-7 gives the wire sizing and its sums.
+and a metal resistor, a MIM capacitor) are in `layout/devices.py`, the rows,
+channels and trunks in `layout/wiring.py`, and each block's placement is a
+module of its own. The top, `layout/stim_core.py`, places dac6, rgc_sink,
+hbridge and discharge in signal order over one row of the 13 level
+shifters, inside VDDH and VSS rings, and joins them with straight wires from
+one list of nets. Each block and the top have a configuration of their own
+(`signoff/NAME.toml`): both DRC decks (KLayout and Magic), LVS with Magic and
+Netgen, and one row at the three corners of the locked limits, and the top's
+also checks its LEF. Design notes section 7 gives the wire sizing and its
+sums.
 
 | Block | Area | Row of its own configuration |
 |---|---|---|
-| hbridge | 20,842 um2 | on-resistance of each switch, at most 43 Ohm |
-| lvlshift (one of 13) | 727.14 um2 | delay at VDDL 1.62 V and VDDH 3.6 V, at most 30 ns |
+| dac6 | 17,418 um2 | IOUT at code 63 into a diode-connected NMOS, 111.15 uA to 122.85 uA |
 | rgc_sink | 30,525 um2 | phase margin at code 1, at least 45 deg |
+| hbridge | 20,842 um2 | on-resistance of each switch, at most 43 Ohm |
+| discharge | 2,806 um2 | on-resistance across the electrodes' swing, at most 200 Ohm |
+| lvlshift (one of 13) | 727.14 um2 | delay at VDDL 1.62 V and VDDH 3.6 V, at most 30 ns |
+| stim_core, the macro | 124,941 um2 | full-scale current into 1 kOhm, 1.1115 mA to 1.2285 mA |
 
 The areas are those that `signoff run` printed in the run of section 3. The
 views below are made by `make views`.
 
-![hbridge](doc/layout_hbridge.png)
-![lvlshift](doc/layout_lvlshift.png)
+![stim_core](doc/layout_stim_core.png)
+![dac6](doc/layout_dac6.png)
 ![rgc_sink](doc/layout_rgc_sink.png)
+![hbridge](doc/layout_hbridge.png)
+![discharge](doc/layout_discharge.png)
+![lvlshift](doc/layout_lvlshift.png)
 
 ## 5. Model and sequencer
 
@@ -171,8 +185,8 @@ views below are made by `make views`.
 the stage's ports and its supplies, reference and electrodes as real
 numbers. It holds the DAC's bit weights, the 1:10 ratio with the sink's
 output conductance and compliance, the switches' resistances, a delay and a
-time constant at each handover, the overhead current and the discharge
-switch. The bench `model` (`model/bench.py`) runs dac6 with the sink and the
+time constant at each handover, the overhead current, the discharge switch
+and SAFE_L from VDDL. The bench `model` (`model/bench.py`) runs dac6 with the sink and the
 bridge with its level shifters at each corner, writes the model's parameters
 from them, runs the sequencer with the model for pulses of width 20 and 100,
 and runs the stage at width 20. It prints the model's error in phase charge
@@ -188,13 +202,16 @@ The sequencer's own benches are command benches of `signoff/torvel.toml` with
 no corner. `seq` (`tests/rtl/seq_tb.sv`) runs stim_seq with the model at its
 nominal parameters and checks every phase length and switch state of the
 operation table, the settings at their limits, trig held, repeated and
-arriving during a pulse, and a reset in every phase, after which the
-electrode's charge returns to zero. `seq_reset` starts from unknown inputs,
-resets, and counts the unknown outputs. `flow` (`flow/run.sh`) takes
+arriving during a pulse, and a reset by rst_n and by SAFE_L in every phase,
+after which the electrode's charge returns to zero. `seq_reset` starts from
+unknown inputs, resets by rst_n and, in a second sequencer, by SAFE_L alone,
+and counts the unknown outputs. `flow` (`flow/run.sh`) takes
 `rtl/stim_seq.sv` through the stock flow in `FLOW_HOME` on sky130hd with a
 50 MHz clock, then times the routed block at the slow and fast Liberty
-corners one at a time with a 5% derate. The routed block is shown below
-(`make flow-view`).
+corners one at a time with a 5% derate. SAFE_L is an asynchronous reset
+with no timing check, because its release in IDLE cannot start a pulse
+(design notes section 5.3). The routed block is shown below (`make
+flow-view`).
 
 ![Routed sequencer](doc/flow_stim_seq.png)
 
@@ -222,21 +239,24 @@ The other targets are:
 | Command | What it does |
 |---|---|
 | `make rtl` | compiles the sequencer for d_cosim, and alone for the reset bench |
-| `make layout` | writes the GDS of the three drawn blocks into `build/gds/` |
+| `make layout` | writes the GDS of the five drawn blocks and of the top, stim_core, into `build/gds/` |
+| `make lef` | writes the LEF of the stim_core macro from its GDS with Magic into `build/lef/` |
 | `make views` | draws `doc/layout_*.png` from that GDS |
 | `make pulse-codes` | the pulse at codes 1, 32 and 63, typical |
 | `make crossings` | the stage's benches at the crossings of the specification's ranges, outside CI (design notes section 8) |
+| `make mismatch-schematic` | the codes bench with 30 samples at typical, dac6, discharge and the top as schematics with their estimated wire loads, outside CI (design notes section 7.9) |
 | `make seq`, `make seq-reset` | the sequencer's self-checking bench and reset test in Icarus |
 | `make flow`, `make flow-view` | the sequencer through the OpenROAD flow in `build/flow`, and `doc/flow_stim_seq.png` from it |
 | `make model-codes`, `make model-train` | records of the model, outside CI (design notes section 9.4) |
 | `make curves` | the curves of the datasheet at typical, outside CI (`make -j2 curves` runs two benches at once) |
 | `make tables` | the results tables of the datasheet and of section 3 from one run's `values.csv` (`VALUES`, `RUN` and `COMMIT` name it) |
-| `make test` | tests of the measurement code, the model's parameter extraction, the flow's figures, the curve figures, the results tables, the latch check, the sequencer's trigger cases and its reset test |
+| `make test` | tests of the measurement code, the model's parameter extraction and its decks, the flow's figures, the curve figures, the results tables, the latch check, the layout's repeatability, the sequencer's trigger cases and its reset test |
 | `make signoff` | `signoff run signoff/torvel.toml`, the stage's sign-off |
 
-`.ci/run` installs what it uses, builds, runs `make test`, prints
-`signoff/pending`, runs `signoff run` on each of the four configurations in
-`signoff/`, and prints its own CPU time last. `PYTHON_EXE` names the Python
+`.ci/run` installs what it uses, runs the two commands above as in a fresh
+clone, builds the rest, prints `signoff/pending`, runs `signoff run` on the
+stage's configuration on every core and on each block's configuration
+beside it, and prints its own wall and CPU time last. `PYTHON_EXE` names the Python
 with the klayout module (`python3` where unset).
 
 ## 7. Tools
@@ -261,8 +281,8 @@ The repository is arranged as below.
 | `rtl/` | `stim_seq.sv` and its d_cosim wrapper |
 | `model/` | the real-number model, its Icarus benches, the block decks and scripts of the model bench, and the records |
 | `flow/` | the OpenROAD flow script of the sequencer, its configuration, constraints and timing script |
-| `layout/` | the klayout.db script of the drawn core: `core.py`, the drawing functions, one placement module a block, and the views |
-| `benches/` | ngspice decks of the stage (`codes`, `compliance`, `rout`, `loop`, `pulse`, `supply`, `reset`, and `psrr`, `load` and `zout` with no row) and of each drawn block alone, their shared includes, the sequencer run that the reset bench replays, `measure.py`, and the plot scripts |
-| `signoff/` | `torvel.toml`, the locked `torvel.limits.toml`, one configuration a drawn block, the crossing corners, and `pending` |
-| `tests/` | tests of the measurement code, the model, the flow's figures, the tables and curves, the supply figures and the latch check, the sequencer's Icarus benches (`tests/rtl/`), their cases, and the planted faults: the sink's pair's inputs swapped in schematic and layout, its n-well tied to the tail in the layout alone, the MSB's steering pair of dac6 swapped, and DAC_EN falling with SECOND in the sequencer |
+| `layout/` | the klayout.db script of the drawn stage: `core.py`, the drawing functions, one placement module a block and the top, the Magic script of the LEF, and the views |
+| `benches/` | ngspice decks of the stage (`codes`, `compliance`, `rout`, `loop`, `pulse`, `supply`, `reset`, and `supply_held`, `psrr`, `load` and `zout` with no row) and of each drawn block and the top alone, their shared includes, the estimated wire loads of the schematic runs, the sequencer run that the reset bench replays, `measure.py`, and the plot scripts |
+| `signoff/` | `torvel.toml`, the locked `torvel.limits.toml`, one configuration a drawn block and one for the top, the crossing corners, the schematic runs, and `pending` |
+| `tests/` | tests of the measurement code, the model, the flow's figures, the tables and curves, the supply figures and the latch check, the sequencer's Icarus benches (`tests/rtl/`), their cases, and the planted faults: the sink's pair's inputs swapped in schematic and layout, its n-well tied to the tail in the layout alone, the MSB's steering pair of dac6 swapped in schematic and layout, a unit of bit 5 drawn on the dump branch in dac6's layout alone, and DAC_EN falling with SECOND in the sequencer |
 | `doc/` | datasheet, its results table and the script that writes it, design review, design notes and plots |
