@@ -20,7 +20,8 @@ Thirteen cross-coupled level shifters (lvlshift) bring the 1.8 V controls up
 to VDDH, and a passive-discharge switch (discharge) shorts the electrodes
 after each pulse. A SystemVerilog sequencer (stim_seq) runs the phases from a
 1 MHz clock. Every device is a g5v0d10v5 transistor or a kit resistor or
-capacitor, and nothing is trimmed.
+capacitor, and nothing is trimmed. The stage is a drawn macro of 0.125 mm2
+with a LEF (section 6).
 
 The signal path is shown below.
 
@@ -39,13 +40,15 @@ The signal path is shown below.
     D[5:0] DAC_EN                      TOP_A TOP_B BOT_A BOT_B DUMMY       DIS
        \___________ 13 level shifters (VDDL to VDDH) ________________________/
                                        ^
-                          stim_seq (SystemVerilog, VDDL, 1 MHz clock)
+          stim_seq (SystemVerilog, VDDL, 1 MHz clock, reset by SAFE_L from dac6)
 
 The DAC holds a VDDL detector that raises SAFE while VDDL is below its trip
 point, at power-up and whenever VDDL is lost. SAFE holds every level
 shifter's output low, turns the DAC off and closes the discharge switch, so
 no latch can keep a current flowing through the electrodes without the
-sequencer.
+sequencer. SAFE is also returned at VDDL levels on the pin SAFE_L, which the
+sequencer takes as an asynchronous reset, so every VDDL loss ends with the
+sequencer in IDLE and the electrodes shorted.
 
 2. Pins and operating conditions
 ================================
@@ -67,6 +70,7 @@ TOP_A, TOP_B                VDDL       top PMOS switch from VDDH to ELA or ELB
 BOT_A, BOT_B                VDDL       bottom NMOS switch from ELA or ELB to SNK
 DUMMY                       VDDL       dummy leg from VDDH to SNK
 DIS                         VDDL       discharge switch between ELA and ELB
+SAFE_L                      VDDL       output, high while VDDL is below the trip point, the sequencer's reset
 ==========================  =========  =======================================================
 
 The cathodic phase drives the current from ELB through the load into ELA,
@@ -139,7 +143,7 @@ current turns on before the old one turns off, and this comes from the switch
 drivers, not from the clock. No phase turns on both diagonals, or a top and a
 bottom switch of the same leg, which is why a gap of zero is run as one
 cycle. The electrodes stay shorted in IDLE and in reset, so a pulse cut short
-by reset leaves no charge behind.
+by reset, or by SAFE_L after a VDDL loss, leaves no charge behind.
 
 4.2 Sequencer inputs
 --------------------
@@ -153,6 +157,7 @@ Signal          Direction  Function
 ==============  =========  ===============================================================
 clk             in         1 MHz clock
 rst_n           in         asynchronous reset, active low, to IDLE with DIS high
+safe            in         asynchronous reset, active high, from SAFE_L of the stage
 trig            in         a rising edge seen in IDLE starts a pulse
 amp[5:0]        in         code of both phases
 width[7:0]      in         length of each phase in cycles (0 starts no pulse)
@@ -185,7 +190,9 @@ The sequencer is taken through the stock OpenROAD flow on sky130_fd_sc_hd by
 with a hold margin of 0.1 ns. The constraints use a 50 MHz clock in place of
 the 1 MHz of the stage, so that the slack measures the logic, and a 5%
 derate. trig is a false path into its synchroniser, and the settings have no
-hold check, because they are still while a pulse runs. After routing, the
+hold check, because they are still while a pulse runs. safe has no timing
+check either, because its release in IDLE with no trig edge leaves every
+register at its reset value. After routing, the
 block is timed at each corner alone with the flow's parasitics, and the
 worst setup and hold slack and the violations left by the detailed router
 are the rows flow_setup, flow_hold and flow_routed of section 3. The routed
@@ -284,46 +291,83 @@ below against frequency, into 1 kOhm, from the psrr bench. No row limits it.
 5.7 Supply sequences
 --------------------
 
-The plot below shows the supply bench, in which the controls hold a
-cathodic full-scale phase throughout. VDDH comes up first with VDDL at 0 V,
-then VDDL. VDDL is then lost in the phase and returns, and finally ramps down
-through the SAFE trip over 1 ms and back up over 1 ms. The load current stays
-off while SAFE is high, and the DAC turns on again once SAFE falls. At each
-release the current overshoots full scale for a few nanoseconds before it
-settles, which no row judges. The four rows from supply_safe_current to
-supply_release are measured on this bench (section 3).
+The plot below shows the supply bench, in which the sequencer runs in
+d_cosim with SAFE_L as its reset. VDDH comes up first with VDDL at 0 V, then
+VDDL. A full-scale pulse is running when VDDL is lost, and VDDL returns.
+VDDL then ramps down through the SAFE trip over 1 ms while a second pulse
+runs, and back up over 1 ms. The load current stops within a few
+nanoseconds of each trip, SAFE_L resets the sequencer, and at each release
+the sequencer is in IDLE with the electrodes shorted, so no current flows
+until the next trig. The five rows from supply_safe_current to
+supply_release_peak are measured on this bench (section 3).
 
 .. image:: curve_supply.png
    :width: 700
 
-6. Drawn core
-=============
+A sequencer that kept its phase across a loss would close both switches of
+a diagonal on electrodes that the discharge switch held near ground. The
+bench supply_held keeps that case, with the controls held in a cathodic
+phase throughout, and prints the figures below, which no row limits (peak
+load current within 1 us of each release, and the charge above the final
+current over that microsecond; at power-up, after the loss, and after the
+slow ramp). They come from ``signoff sim signoff/torvel.toml supply_held``
+on commit 6d727a7 (tt on commit f9742c4, whose bench is the same), with
+hbridge, lvlshift and rgc_sink extracted and dac6 and discharge schematics.
 
-The H-bridge, the level shifters and the sink are drawn by one klayout.db
-script and simulated extracted in every bench of the stage. Each block has a
-configuration of its own, which runs KLayout and Magic DRC, LVS with Magic
-and Netgen, and one row on the block alone at the three corners. The areas
-below are those printed by the sign-off runs of the three blocks in the run
-of section 3 (commit 7bd34d4), each of which ended SIGNOFF PASS.
+==========  ========================  =============================
+Corner      Peak                      Charge above the final current
+==========  ========================  =============================
+tt          1.83, 2.39, 2.39 mA       0.32, 1.50, 1.49 pC
+ss_cold     1.71, 2.21, 2.26 mA       0.23, 1.24, 1.34 pC
+ff_hot      2.82, 2.60, 2.94 mA       2.37, 1.81, 2.63 pC
+==========  ========================  =============================
 
-==========================  ============  ==========================================================
+6. Drawn stage
+==============
+
+Every analog block and the top are drawn by one klayout.db script, and every
+bench of the stage simulates the top, stim_core, extracted flat from its
+layout, with the wires between the blocks. Each block and the top have a
+configuration of their own, which runs KLayout and Magic DRC, LVS with Magic
+and Netgen, and one row on the block alone at the three corners. The top's
+configuration also checks the macro's LEF, which ``make lef`` writes from
+its GDS with Magic, with every pin on metal at the edge and all other metal
+as obstruction. The areas below are those printed by the sign-off runs of
+the run of section 3, each of which ended SIGNOFF PASS.
+
+==========================  ============  ================================================================
 Block                       Area          Row of its own configuration
-==========================  ============  ==========================================================
-hbridge                     20,842 um2    on-resistance of each switch, at most 43 Ohm
-lvlshift (one of 13)        727.14 um2    delay at VDDL 1.62 V and VDDH 3.6 V, at most 30 ns
+==========================  ============  ================================================================
+dac6                        17,418 um2    IOUT at code 63 into a diode-connected NMOS, 111.15 to 122.85 uA
 rgc_sink                    30,525 um2    phase margin at code 1, at least 45 deg
-==========================  ============  ==========================================================
+hbridge                     20,842 um2    on-resistance of each switch, at most 43 Ohm
+discharge                   2,806 um2     on-resistance across the electrodes' swing, at most 200 Ohm
+lvlshift (one of 13)        727.14 um2    delay at VDDL 1.62 V and VDDH 3.6 V, at most 30 ns
+stim_core, the macro        124,941 um2   full-scale current into 1 kOhm, 1.1115 to 1.2285 mA
+==========================  ============  ================================================================
 
-The views below are drawn from the GDS by ``make views``.
+The macro is 586.0 um by 213.2 um. VDDH and VSS are rings of 3 um, and the
+pins listed in section 2 are labelled on metal at its edge. The views below
+are drawn from the GDS by ``make views``: the macro, then dac6, rgc_sink,
+hbridge, discharge and one level shifter.
+
+.. image:: layout_stim_core.png
+   :width: 700
+
+.. image:: layout_dac6.png
+   :width: 600
+
+.. image:: layout_rgc_sink.png
+   :width: 600
 
 .. image:: layout_hbridge.png
    :width: 600
 
+.. image:: layout_discharge.png
+   :width: 500
+
 .. image:: layout_lvlshift.png
    :width: 400
-
-.. image:: layout_rgc_sink.png
-   :width: 600
 
 7. Real-number model
 ====================
@@ -339,12 +383,15 @@ Port or parameter           Type        Function
 ==========================  ==========  ===============================================
 RLOAD                       parameter   electrode resistance in Ohm, 1 kOhm by default
 CLOAD                       parameter   series electrode capacitance in F, 0 for none
+SAFE_TRIP                   parameter   VDDL falling at which SAFE rises, 1.4525 V by default
+SAFE_HYSTERESIS             parameter   rise of VDDL above SAFE_TRIP at which SAFE falls, 0.0393 V
 vddh, vddl, vss             real in     supplies in V
 iref                        real in     current drawn from the IREF pin in A
 ela, elb                    real out    electrode voltages in V
 d0 to d5, dac_en            logic in    code and enable
 top_a, top_b, bot_a, bot_b  logic in    bridge switches
 dummy, dis                  logic in    dummy leg and discharge switch
+safe_l                      logic out   SAFE at VDDL levels, the sequencer's reset
 ==========================  ==========  ===============================================
 
 A bench reads the variables below by hierarchical name.
@@ -405,8 +452,11 @@ The model updates at its own events. After each edge it refreshes at
 growing steps until the edge has settled, and then every 10 us while
 current flows, so i_load is exact within a phase while q_load and v_cap may
 be up to 10 us old between events. A control that is X or Z counts as 0.
-The SAFE detector, the level shifters' thresholds, noise, mismatch and
-leakage are not modelled.
+SAFE follows VDDL with no delay, between the trip point and hysteresis of
+the parameters above (the values of the rows supply_trip and supply_release
+at tt), and while it is high the model opens every switch, turns the DAC
+off and closes the discharge switch, as the stage does. The level shifters'
+thresholds, noise, mismatch and leakage are not modelled.
 
 Two records too long for CI were made with the model at tt (design notes,
 section 9.4, commit ec09f18). Every code in both polarities lies within

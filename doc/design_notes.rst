@@ -1400,7 +1400,9 @@ of the sink current that follows the switches. Each handover moves that
 share after a delay and with one time constant, and DAC_EN moves the DAC in
 the same way. The load current is integrated exactly between events, with a
 capacitor in series with the load and the discharge switch across it where
-they apply. The SAFE detector, noise, mismatch and leakage are not modelled.
+they apply. SAFE follows VDDL between a trip point and a hysteresis taken
+from the supply bench at tt (design note 5.3). Noise, mismatch and leakage
+are not modelled.
 The model bench (``model/bench.py``, bench ``model`` of ``signoff/torvel.toml``)
 takes every parameter at each corner from two block runs:
 ``model/dac_block.sp`` (dac6 into its sink, SNK held by a source, and the
