@@ -1401,7 +1401,7 @@ share after a delay and with one time constant, and DAC_EN moves the DAC in
 the same way. The load current is integrated exactly between events, with a
 capacitor in series with the load and the discharge switch across it where
 they apply. SAFE follows VDDL between a trip point and a hysteresis taken
-from the supply bench at tt (design note 5.3). Noise, mismatch and leakage
+from the supply bench at tt (design note 5.4). Noise, mismatch and leakage
 are not modelled.
 The model bench (``model/bench.py``, bench ``model`` of ``signoff/torvel.toml``)
 takes every parameter at each corner from two block runs:
