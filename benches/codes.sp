@@ -60,6 +60,12 @@ ec_bot_b b_bot_b 0 u_bot_b 0 {vddl}
 * 1.3 (design notes, CI cost)
 .option klu
 
+* On the extracted top, KLU's default pivot threshold let gmin and source
+* stepping of the operating points fail in 45 of the 93 runs, which then fell
+* back to a transient operating point. A pivot ten times larger relative to
+* its column converges by gmin stepping (design notes, CI cost).
+.option pivrel=1e-2
+
 .control
 * Points of each source: step 0 is code 1 from the start, steps 1 to 62 the
 * codes 2 to 63, step 63 the anodic full scale. Step n starts at (n - 0.5) *
