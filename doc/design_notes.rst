@@ -1095,6 +1095,41 @@ the lowest row with its drain on DUMP, and LVS finds 35 PMOS groups against
 alone, was no longer caught, so it now swaps them in the layout script too.
 A copy with it applied reads 57.72 nC from the model against 117.30 nC.
 
+The spread of the codes bench over the 30 fixed-seed samples at tt with the
+drawn dac6 is compared below with the same bench with dac6, discharge and
+the top as schematics and their estimated wire loads (``make
+mismatch-schematic``, ``signoff/schematic/torvel_schematic.toml``, on commit
+0c58eea). The drawn column is ``signoff sim signoff/torvel.toml codes`` on
+commit e2a2326, with the top extracted. The seeds are the same, but the
+extracted netlist holds its devices in another order, so each sample draws
+other values for the same unit, and only the spreads can be compared. The
+full-scale current is the mean of the two polarities of each sample.
+
+.. list-table::
+   :header-rows: 1
+
+   * - tt, 30 samples
+     - Schematic
+     - Drawn
+   * - full scale, mean and sigma
+     - 1.17316 mA, 7.36 uA (0.63%)
+     - 1.17283 mA, 5.98 uA (0.51%)
+   * - full scale, least and greatest
+     - 1.15618 mA, 1.18369 mA
+     - 1.16297 mA, 1.18859 mA
+   * - largest DNL, mean and sigma
+     - 0.0736 LSB, 0.0265 LSB
+     - 0.0626 LSB, 0.0325 LSB
+   * - largest DNL, least and greatest
+     - 0.0355 LSB, 0.1541 LSB
+     - 0.0156 LSB, 0.1411 LSB
+
+The ratio of the two variances is 1.52 for the full scale and 1.50 for the
+DNL, inside the 2.10 that an F test of 29 and 29 degrees of freedom allows
+at 5% for two equal spreads, and the means differ by 0.19 and 1.43 of their
+standard errors. The drawn DAC's spread therefore agrees with the
+schematic's within the sampling noise of 30 samples.
+
 7.10 Discharge switch (discharge)
 ---------------------------------
 
