@@ -823,6 +823,26 @@ has left ``signoff/pending``. The run before it, of commit 6913220, had
 selected KLU for every bench and took 151.2 CPU minutes with the model bench
 failing early.
 
+6.7 Cost of the drawn stage
+---------------------------
+
+With every block drawn, each bench of the stage simulates the top extracted
+flat. A first whole run of the stage's sign-off on commit 2dc2055, in a
+clean clone with six runs at once, took 44.6 minutes of wall time and
+218 CPU minutes, and two code sweeps gave no value. In 45 of the 93 code
+sweeps the operating points of codes 1 and 0 failed gmin stepping, and 2 of
+them failed source stepping too and fell back to a transient operating point,
+which ran past the 30 minutes that signoff allows (ss_cold samples 21 and
+26). The same decks with the leaves listed instead converged by gmin
+stepping. With the top, KLU's default pivot threshold (pivrel 1e-3) left the
+Newton steps of gmin stepping to fail. At ss_cold sample 26, run by hand,
+pivrel 1e-2, Sparse 1.3, and a shunt of 1 TOhm on every node each converged
+by gmin stepping in 8,425 to 8,473 iterations, to the same currents within
+1e-6. The codes deck now sets pivrel 1e-2, which changes no element of the
+circuit, and every one of the 93 sweeps of ``signoff sim -j 8
+signoff/torvel.toml codes`` on commit e2a2326 converged by gmin stepping, in
+9.0 minutes of wall time and 69 CPU minutes (44 s a sweep).
+
 7. Layout
 =========
 
