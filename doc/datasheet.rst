@@ -307,19 +307,18 @@ supply_release_peak are measured on this bench (section 3).
 A sequencer that kept its phase across a loss would close both switches of
 a diagonal on electrodes that the discharge switch held near ground. The
 bench supply_held keeps that case, with the controls held in a cathodic
-phase throughout, and prints the figures below, which no row limits (peak
-load current within 1 us of each release, and the charge above the final
-current over that microsecond; at power-up, after the loss, and after the
-slow ramp). They come from ``signoff sim signoff/torvel.toml supply_held``
-on commit 6d727a7 (tt on commit f9742c4, whose bench is the same), with
-hbridge, lvlshift and rgc_sink extracted and dac6 and discharge schematics.
+phase throughout, and prints the figures below, which no row limits. They
+are the peak load current within 1 us of each release and the charge above
+the final current over that microsecond, at power-up, after the loss and
+after the slow ramp. They come from ``signoff sim signoff/torvel.toml supply_held``
+on commit e2a2326, with the top extracted.
 
 ==========  ========================  =============================
 Corner      Peak                      Charge above the final current
 ==========  ========================  =============================
-tt          1.83, 2.39, 2.39 mA       0.32, 1.50, 1.49 pC
-ss_cold     1.71, 2.21, 2.26 mA       0.23, 1.24, 1.34 pC
-ff_hot      2.82, 2.60, 2.94 mA       2.37, 1.81, 2.63 pC
+tt          1.56, 2.47, 2.47 mA       0.11, 1.55, 1.54 pC
+ss_cold     1.37, 2.29, 2.31 mA       0.04, 1.30, 1.35 pC
+ff_hot      2.77, 2.68, 2.90 mA       2.04, 1.84, 2.38 pC
 ==========  ========================  =============================
 
 6. Drawn stage

@@ -1445,6 +1445,133 @@ because SNK must move further at each handover, and stays far inside the
 current by about 1%, under 1 LSB.
 
 
+8.3 Record on the drawn stage
+-----------------------------
+
+``make crossings`` was run again with every block drawn and the top
+extracted, with dac6, discharge, stim_core and the control buffers added to
+``signoff/crossings/torvel_crossings.toml`` as in the stage's
+configuration, on commit e2a2326 (``make -j 5 -k crossings``, the record in
+``build/crossings.txt``). Every run completed, and every figure meets the
+limit of its row. The results are below, in the columns of section 8.2.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Full scale
+     - DNL
+     - Compliance
+     - rout
+     - Pair margin
+     - Phase margin
+   * - ss, -20 C, VDDH 3.6 V
+     - 1.1743 mA
+     - 0.0008 LSB
+     - -0.0003%
+     - 145.5 MOhm
+     - 0.425 V
+     - 69.2 deg to 77.8 deg
+   * - ff, 85 C, VDDH 3.0 V, VDDL 1.62 V
+     - 1.1725 mA
+     - 0.0009 LSB
+     - -0.0005%
+     - 60.9 MOhm
+     - 0.215 V
+     - 72.6 deg to 77.1 deg
+   * - ff, 85 C, res and cap high
+     - 1.1774 mA
+     - 0.0008 LSB
+     - -0.0005%
+     - 60.9 MOhm
+     - 0.320 V
+     - 73.5 deg to 77.7 deg
+   * - ss, -20 C, res and cap low
+     - 1.1684 mA
+     - 0.0009 LSB
+     - -0.0003%
+     - 145.5 MOhm
+     - 0.319 V
+     - 67.8 deg to 77.2 deg
+   * - ss, 85 C
+     - 1.1706 mA
+     - 0.0008 LSB
+     - -0.0004%
+     - 60.2 MOhm
+     - 0.204 V
+     - 70.8 deg to 77.5 deg
+   * - ff, -20 C
+     - 1.1765 mA
+     - 0.0010 LSB
+     - -0.0003%
+     - 133.0 MOhm
+     - 0.431 V
+     - 69.2 deg to 77.5 deg
+   * - sf, -20 C, VDDH 3.0 V
+     - 1.1676 mA
+     - 0.0009 LSB
+     - -0.0002%
+     - 178.0 MOhm
+     - 0.457 V
+     - 70.1 deg to 77.7 deg
+   * - sf, 85 C, VDDH 3.0 V
+     - 1.1701 mA
+     - 0.0008 LSB
+     - -0.0003%
+     - 89.0 MOhm
+     - 0.346 V
+     - 74.7 deg to 77.2 deg
+   * - fs, -20 C, VDDH 3.0 V
+     - 1.1712 mA
+     - 0.0011 LSB
+     - -0.0004%
+     - 85.8 MOhm
+     - 0.188 V
+     - 68.8 deg to 77.7 deg
+   * - fs, 85 C, VDDH 3.0 V
+     - 1.1729 mA
+     - 0.0011 LSB
+     - -0.0015%
+     - 18.4 MOhm
+     - 0.074 V
+     - 68.2 deg to 78.4 deg
+
+The currents, rout and margins stay within 0.3% of the record of section
+8.2 on the drawn core, the largest DNL without mismatch fell from about
+0.003 LSB to 0.001 LSB with dac6 drawn, and the thinnest cases are the same: the pair margin
+(0.074 V) and rout (18.4 MOhm) at fs, 85 C and VDDH 3.0 V, and the phase
+margin at code 1 (67.8 deg) at ss, -20 C with res and cap low. The
+full-scale pulse into 1.8 kOhm at VDDH 3.0 V gives the figures below, with
+the net charge through the load from ARM to the end of DISCHARGE (note 3.5).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Phase charge
+     - Net charge
+     - Settling
+     - Peak in the first us
+     - Whole pulse
+   * - tt, 27 C
+     - 117.0 nC
+     - 0.0008%
+     - 54.1 ns to 77.2 ns
+     - 1.183 mA
+     - -0.96 pC
+   * - ss, -20 C, res and cap high
+     - 116.8 nC
+     - 0.0006%
+     - 55.1 ns to 76.7 ns
+     - 1.181 mA
+     - -0.75 pC
+   * - ff, 85 C, VDDH 3.0 V, VDDL 1.62 V
+     - 117.2 nC
+     - 0.0009%
+     - 53.6 ns to 78.1 ns
+     - 1.185 mA
+     - -1.10 pC
+
 9. Real-number model
 ====================
 
