@@ -478,20 +478,15 @@ checks below were not part of it.
 - Mismatch is run only where a row asks for it: 30 fixed-seed samples at
   each corner of the codes bench (rows fs_current_mismatch and dnl). The
   other benches run the nominal devices.
-- dac6, discharge and the control buffers are simulated from their
-  schematics with estimated wire loads, because only the core (hbridge,
-  lvlshift and rgc_sink) is drawn.
 - The curves of section 5 are single runs at tt, without mismatch and
-  outside CI. The supply rejection, the load sweep and the output impedance
-  against frequency have no row.
+  outside CI. The supply rejection, the load sweep, the output impedance
+  against frequency and the held-phase case of section 5.7 have no row.
 - The runs at the crossings of the specification's ranges (slow and cold,
-  fast and hot at low supply, passives against transistors) were last made
-  on commit 1c43159 (design notes, section 8), before the codes bench became
-  a transient, and were not repeated.
-- The model's records (section 7) were run once, outside CI, at tt.
+  fast and hot at low supply, passives against transistors) were made
+  outside CI on the drawn stage (design notes, section 8.3).
+- The model's records (section 7) were run once, outside CI, at tt, before
+  dac6, discharge and the top were drawn.
 - No noise analysis was run, so the electrical characteristics hold no
   noise figure.
-- Two findings stand in the list of open items, ``signoff/pending``, and
-  were not looked into: the extraction of the drawn bridge is not repeatable
-  to the last femtofarad (design notes, section 11.5), and the load current
-  overshoots for a few nanoseconds at each SAFE release (section 5.7).
+- Extraction is capacitance only. The resistance of the wires of the load
+  current is summed by hand (design notes, section 7).
