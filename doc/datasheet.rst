@@ -209,9 +209,8 @@ Each curve below comes from one bench run at tt with no mismatch, made by
 tt --samples 0 -j 1`` for each bench and plots the run with
 ``benches/curves.py``. The loop bench is run at 27 C (``--at temp=27``),
 because its row asks for -20 C and 85 C alone. The title of each plot names
-its bench, its corner and the commit of its run. The drawn blocks are
-extracted in every run, and the other blocks are simulated from their
-schematics.
+its bench, its corner and the commit of its run. Every run simulates the
+top extracted from its layout.
 
 5.1 Pulse
 ---------

@@ -846,14 +846,13 @@ signoff/torvel.toml codes`` on commit e2a2326 converged by gmin stepping, in
 7. Layout
 =========
 
-The core blocks hbridge, lvlshift and rgc_sink are drawn by
-``layout/core.py`` with klayout.db (``make layout`` writes
-``build/gds/``). The device drawings are in ``layout/devices.py``, the rows,
+Every block of the stage and its top are drawn by ``layout/core.py`` with
+klayout.db (``make layout`` writes ``build/gds/``). The device drawings are in ``layout/devices.py``, the rows,
 channels and trunks in ``layout/wiring.py``, and each block's placement in a
 module of its own. Every block is a stack of device rows. A row of NMOS sits
 in a p-tap ring and a row of PMOS in an n-well with its own n-tap ring on
-VDDH, so wells and substrate are tied inside each block and the core has one
-ground, VSS. Each terminal rises on met1 into a channel of horizontal met2
+VDDH, so wells and substrate are tied inside each block and the stage has
+one ground, VSS. Each terminal rises on met1 into a channel of horizontal met2
 tracks, one per net. Rows that share most of their nets face each other
 across one channel, the upper row drawn upside down. A net used in more than
 one channel runs on a vertical met3 trunk beside the rows. Ports and probed
@@ -1934,12 +1933,17 @@ The change from 1 kOhm to 1.8 kOhm moves by 1e-6 of the current at VDDH
 11.4 Kind of netlist in values.csv
 ----------------------------------
 
-The values.csv of a run of this configuration (kind models) marks every value
-"schematic", although hbridge, lvlshift and rgc_sink are extracted in every
-bench. The results table of the datasheet therefore takes what each row
+The values.csv of a run of this configuration (kind models) marks a value
+"schematic" when any cell of its bench's netlist came from a schematic, and
+"configured" when every cell came from the netlists that the configuration
+gives. While dac6 and discharge were schematics every value read
+"schematic", and so did every bench with the control buffers, which were the
+kit's schematics. With the top listed by its layout and the buffers by the
+kit's layout extracted, every value of the stage's benches reads
+"configured". The results table of the datasheet takes what each row
 simulates from the configuration: a bench of the stage is extracted when the
-configuration gives a drawn block a layout, the bench model is the model,
-seq and seq_reset are logic in Icarus, and flow is the routed sequencer.
+configuration gives the top a layout, the bench model is the model, seq and
+seq_reset are logic in Icarus, and flow is the routed sequencer.
 
 11.5 Extraction that differs between runs
 -----------------------------------------
