@@ -46,13 +46,17 @@ def load_config(path, root=".", seen=None):
         raise TableError(f"{path}: {error}") from None
 
     merged = {"spec": [], "bench": [], "cell": []}
+    library = {}
     includes = data.get("include", [])
     for include in [includes] if isinstance(includes, str) else includes:
         included = load_config(include, root, seen)
         for key in merged:
             merged[key] += included[key]
+        library.update(included["library"])
     for key in merged:
         merged[key] += data.get(key, [])
+    library.update(data.get("library", {}))
+    merged["library"] = library
     return merged
 
 
@@ -313,6 +317,10 @@ def simulated_sentence(config):
     drawn = [cell["name"] for cell in config["cell"] if "layout" in cell]
     if not drawn:
         return "Every bench of the stage simulates the schematics."
+    listed = config.get("library", {}).get("cells", [])
+    if listed and set(listed) <= set(drawn):
+        return (f"A row marked extracted comes from a bench of the stage, in which every listed cell "
+                f"({', '.join(listed[:-1])} and {listed[-1]}) is extracted from its layout.")
     return (f"A row marked extracted comes from a bench of the stage, in which "
             f"{', '.join(drawn[:-1])} and {drawn[-1]} are extracted from their layout and the other blocks "
             f"are simulated from their schematics." if len(drawn) > 1 else

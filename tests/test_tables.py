@@ -185,3 +185,12 @@ def test_a_row_number_does_not_start_a_list(config):
     lines[0]["about"] = "(1) full-scale current"
     text = tables.rst_document(lines, config, "command", "run", "commit")
     assert "     - \\(1) full-scale current" in text
+
+
+def test_the_sentence_names_what_is_drawn(config):
+    partly = tables.simulated_sentence(config)
+    assert "rgc_sink is extracted" in partly and "other blocks are simulated from their schematics" in partly
+    whole = dict(config, cell=config["cell"] + [{"name": "dac6", "layout": "build/gds/dac6.gds"}])
+    sentence = tables.simulated_sentence(whole)
+    assert "every listed cell (dac6 and rgc_sink) is extracted from its layout" in sentence
+    assert "schematic" not in sentence
