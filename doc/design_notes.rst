@@ -843,6 +843,51 @@ circuit, and every one of the 93 sweeps of ``signoff sim -j 8
 signoff/torvel.toml codes`` on commit e2a2326 converged by gmin stepping, in
 9.0 minutes of wall time and 69 CPU minutes (44 s a sweep).
 
+One code sweep at tt was timed at each step of the drawing, with the
+codes deck of commit e2a2326, by three rounds of ``signoff sim -j 1 CONFIG
+codes --corner tt --samples 0`` in turn on an otherwise idle machine. The
+configurations differ only in what they list: every step before the top
+includes the estimated wire loads of what is still a schematic
+(``benches/schematic_wires.inc``). The machine's speed wandered by a factor
+of up to 1.8 between rounds, so the least time of the three rounds is given,
+with ngspice's own counts, which do not wander, from one run of each deck by
+hand.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Least time
+     - Ratio to the step before
+     - Equations
+     - Transient iterations
+   * - leaves hbridge, lvlshift and rgc_sink drawn
+     - 25.0 s
+     -
+     - 4,291
+     - 8,123
+   * - and discharge
+     - 26.0 s
+     - 1.04
+     - 4,341
+     - 8,104
+   * - and dac6
+     - 29.7 s
+     - 1.14
+     - 4,736
+     - 7,105
+   * - the top extracted in place of the leaves
+     - 32.7 s
+     - 1.10
+     - 4,736
+     - 7,249
+
+The drawn stage costs 1.31 times the first release's sweep at tt, most of it
+in the 82 separate units and 53 dummies of the drawn dac6 and its
+capacitances (189,000 lines of deck against 170,000). The top adds its
+wires, but no equation, because its nets are the ports that the leaves
+already had.
+
 7. Layout
 =========
 
