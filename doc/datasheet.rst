@@ -217,7 +217,7 @@ top extracted from its layout.
 
 The plot below shows one full-scale pulse into 1 kOhm from reset, with the
 sequencer running in ngspice through d_cosim and Icarus, made by ``make
-pulse`` on commit 1c43159 with the drawn core extracted. It shows the
+pulse`` on commit b12a9de with the top extracted. It shows the
 cathodic phase, the gap with the dummy leg carrying the sink current, the
 anodic phase, and the discharge, after which no current flows through the
 load. Its phase charge, settling and net charge at every corner are in

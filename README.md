@@ -225,12 +225,13 @@ and plots the load current and SNK into `doc/pulse_tt.png`.
     make test
     make pulse
 
-The plot below was made by `make pulse` on commit 1c43159, with the drawn core
-extracted. It shows the cathodic phase (negative from ELA to ELB), the gap
-with the dummy leg carrying the sink current, the anodic phase, and the
-discharge, after which no current flows through the load. That run gives
-117.28 nC in each phase, a net charge of 0.00052%, settling of 47 ns to 51 ns,
-and a peak of 1.1747 mA in the first microsecond of each phase.
+The plot below was made by `make pulse` on commit b12a9de, with the top
+extracted from its layout. It shows the cathodic phase (negative from ELA to
+ELB), the gap with the dummy leg carrying the sink current, the anodic phase,
+and the discharge, after which no current flows through the load. That run
+gives 117.30 nC in each phase, a net charge of 0.00057%, settling of 47 ns
+to 51 ns, a peak of 1.1748 mA in the first microsecond of each phase, and
+-0.73 pC through the load from ARM to the end of DISCHARGE.
 
 ![Full-scale pulse at typical](doc/pulse_tt.png)
 
