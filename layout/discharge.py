@@ -2,10 +2,8 @@
 # discharge.py  placement of the discharge switch and its driver
 # ----------------------------------------------------------------------------
 
-import klayout.db as db
-
 from devices import Canvas
-from wiring import DEVICE_GAP, Block, Device, Row
+from wiring import Block, Device, Row, first_spacing
 
 PORTS = ["VDDH", "VSS", "ELA", "ELB", "DIS", "SAFE"]
 GATES = ["GATEN", "GATEP"]
@@ -57,11 +55,4 @@ def place(layout, driver_gap):
 
 def draw(layout):
     """The switch, with the first spacing of the n drivers whose risers do not cross."""
-    for step in range(20):
-        gap = DEVICE_GAP + 0.1 * step
-        try:
-            place(db.Layout(), gap)
-        except ValueError:
-            continue
-        return place(layout, gap)
-    raise ValueError("no spacing of the n drivers keeps their risers apart")
+    return first_spacing(place, layout, "the n drivers")

@@ -2,10 +2,8 @@
 # hbridge.py  placement of the H-bridge, dummy leg and drivers
 # ----------------------------------------------------------------------------
 
-import klayout.db as db
-
 from devices import Canvas
-from wiring import DEVICE_GAP, Block, Device, Resistor, Row
+from wiring import Block, Device, Resistor, Row, first_spacing
 
 PORTS = ["VDDH", "VSS", "ELA", "ELB", "SNK", "TOP_A", "TOP_B", "BOT_A", "BOT_B", "DUMMY"]
 GATES = ["GTOPA", "GTOPB", "GBOTA", "GBOTB", "GDUMP", "GDUMN"]
@@ -119,11 +117,4 @@ def place(layout, driver_gap):
 
 def draw(layout):
     """The bridge, with the first spacing of the p drivers whose risers do not cross."""
-    for step in range(20):
-        gap = DEVICE_GAP + 0.1 * step
-        try:
-            place(db.Layout(), gap)
-        except ValueError:
-            continue
-        return place(layout, gap)
-    raise ValueError("no spacing of the p drivers keeps their risers apart")
+    return first_spacing(place, layout, "the p drivers")

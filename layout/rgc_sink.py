@@ -2,10 +2,8 @@
 # rgc_sink.py  placement of the regulated-cascode sink
 # ----------------------------------------------------------------------------
 
-import klayout.db as db
-
 from devices import Canvas, cut_array, mim, via_stack
-from wiring import DEVICE_GAP, Block, Device, MetalResistor, Row
+from wiring import Block, Device, MetalResistor, Row, first_spacing
 
 PORTS = ["VDDH", "VSS", "IIN", "OUT", "VBP"]
 PROBES = ["x", "xsense", "vcg", "tail", "ref", "mirror", "vbc"]
@@ -128,11 +126,4 @@ def place(layout, tail_gap):
 
 def draw(layout):
     """The sink, with the first spacing of the tail row whose risers do not cross the pair's."""
-    for step in range(20):
-        gap = DEVICE_GAP + 0.1 * step
-        try:
-            place(db.Layout(), gap)
-        except ValueError:
-            continue
-        return place(layout, gap)
-    raise ValueError("no spacing of the tail row keeps its risers apart")
+    return first_spacing(place, layout, "the tail row")

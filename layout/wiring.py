@@ -495,3 +495,20 @@ class Block:
                 self.canvas.label("met2", x, (ty0 + ty1) / 2, text)
                 return
         raise KeyError(net)
+
+
+def first_spacing(place, layout, rows):
+    """Place a block at the first device gap of a row whose risers do not cross.
+
+    place(layout, gap) raises ValueError where two risers would cross; each
+    trial is drawn into a scratch layout, and the one that fits into layout.
+    """
+    for step in range(20):
+        gap = DEVICE_GAP + 0.1 * step
+        try:
+            place(db.Layout(), gap)
+        except ValueError:
+            continue
+        return place(layout, gap)
+    raise ValueError(f"no spacing of {rows} keeps their risers apart")
+
