@@ -110,7 +110,8 @@ The results of the sign-off are given below, one line for each row of the
 locked limits and of the stage's own, which are the rows from
 supply_safe_current to reset_residue, model_function and
 model_agreement_corners. They come from the whole sign-off of ``.ci/run`` on
-a clean clone of commit e315096, which ended SIGNOFF PASS with every row met.
+a clean clone of commit 8f0a3c4, which ended SIGNOFF PASS with every row met.
+Every bench of the stage simulates the top extracted from its layout.
 
 .. include:: datasheet_results.rst
 

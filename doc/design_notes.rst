@@ -903,9 +903,10 @@ across one channel, the upper row drawn upside down. A net used in more than
 one channel runs on a vertical met3 trunk beside the rows. Ports and probed
 nets are labelled on metal in each top cell.
 
-The drawn blocks are listed below with the figure of each block's own
-configuration (``signoff run signoff/NAME.toml``, commit 6ead403, worst of
-tt, ss_cold and ff_hot, extracted layout).
+The drawn blocks and the top are listed below with the figure of each one's
+own configuration (``signoff run signoff/NAME.toml`` in the clean-clone run
+of ``.ci/run`` on commit 8f0a3c4, worst of tt, ss_cold and ff_hot, extracted
+layout).
 
 .. list-table::
    :header-rows: 1
@@ -916,21 +917,36 @@ tt, ss_cold and ff_hot, extracted layout).
      - Wiring (fF)
      - Own row
      - Worst
-   * - lvlshift
-     - 727
-     - 103
-     - delay from IN to OUT, VDDL 1.62 V, VDDH 3.6 V, at most 30 ns
-     - 14.3 ns (ss_cold)
-   * - hbridge
-     - 20,842
-     - 1,244
-     - each switch at 1.17 mA, 1.8 kOhm, VDDH 3.0 V, at most 43 Ohm
-     - 31.3 Ohm (ff_hot)
+   * - dac6
+     - 17,418
+     - 2,304
+     - IOUT at code 63 into a diode-connected NMOS, 111.15 uA to 122.85 uA
+     - 117.76 uA (ff_hot)
    * - rgc_sink
      - 30,525
      - 1,285
      - phase margin at code 1, at least 45 deg
      - 69.4 deg (ff_hot, -20 C)
+   * - hbridge
+     - 20,842
+     - 1,244
+     - each switch at 1.17 mA, 1.8 kOhm, VDDH 3.0 V, at most 43 Ohm
+     - 31.3 Ohm (ff_hot)
+   * - discharge
+     - 2,806
+     - 281
+     - largest resistance over the electrodes' swing, at most 200 Ohm
+     - 121.8 Ohm (ss_cold)
+   * - lvlshift
+     - 727
+     - 103
+     - delay from IN to OUT, VDDL 1.62 V, VDDH 3.6 V, at most 30 ns
+     - 14.3 ns (ss_cold)
+   * - stim_core
+     - 124,941
+     - 7,489
+     - full-scale current into 1 kOhm, 1.1115 mA to 1.2285 mA
+     - 1.1774 mA (ff_hot)
 
 7.1 Wire sizing
 ---------------
