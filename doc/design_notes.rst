@@ -882,6 +882,12 @@ hand.
      - 4,736
      - 7,249
 
+The drawn stage costs 1.31 times the first release's sweep at tt, most of it
+in the 82 separate units and 53 dummies of the drawn dac6 and its
+capacitances (189,000 lines of deck against 170,000). The top adds its
+wires, but no equation, because its nets are the ports that the leaves
+already had.
+
 ``.ci/run`` now runs the stage's sign-off on every core and the six block
 configurations one after another beside it on two. On a clean clone of
 commit 8f0a3c4 with an empty HOME the whole ``.ci/run`` took 15.2 minutes of
@@ -891,12 +897,6 @@ measured 80 minutes of wall time for 159 CPU minutes with two runs at once,
 and 1,330 s for the stage's sign-off alone on every core. No run of
 ``.ci/run`` was made with the wider use of the cores alone, before the
 blocks were drawn and the codes deck changed.
-
-The drawn stage costs 1.31 times the first release's sweep at tt, most of it
-in the 82 separate units and 53 dummies of the drawn dac6 and its
-capacitances (189,000 lines of deck against 170,000). The top adds its
-wires, but no equation, because its nets are the ports that the leaves
-already had.
 
 7. Layout
 =========
