@@ -1302,7 +1302,7 @@ hierarchical probes (xdut.xls_d0.x becomes xdut.xls_d0_x). The compliance
 bench at tt (``signoff sim signoff/torvel.toml compliance --corner tt`` on
 commit 2dc2055) read -0.00027721% and -0.00047263% at -20 C and 85 C, the
 same to the fifth digit as a run with the leaves listed and the top a
-schematic without wire loads (-0.00027722% and -0.00047263%, on commit
+schematic without wire loads (-0.00027721% and -0.00047263%, on commit
 34863d7). Every bench of the stage therefore runs on the extracted top, with the
 wires between the blocks. The control buffers of the benches are listed too,
 with the kit's layout extracted (``parasitics = "c"``), so that no part of a
