@@ -23,6 +23,21 @@ DEVICE_GAP     = 0.50
 WIDE_PIN       = 0.50      # a pin this wide lands on its track through a via1 array
 
 
+def ring_devices(canvas, kind, diffs, inner):
+    """Implant and hvntm over the devices' diffusion, and a tap ring inside inner.
+
+    Returns the ring's outer box and its contact pads, one at the left end
+    of the top side.
+    """
+    box = (min(d[0] for d in diffs), min(d[1] for d in diffs),
+           max(d[2] for d in diffs), max(d[3] for d in diffs))
+    implant = "nsdm" if kind == "n" else "psdm"
+    canvas.rect(implant, box[0] - IMPLANT, box[1] - IMPLANT, box[2] + IMPLANT, box[3] + IMPLANT)
+    if kind == "n":
+        canvas.rect("hvntm", box[0] - HVNTM_ENC, box[1] - HVNTM_ENC, box[2] + HVNTM_ENC, box[3] + HVNTM_ENC)
+    return tap_ring(canvas, "p" if kind == "n" else "n", *inner, contacts=[inner[0] - TAP_WIDTH / 2])
+
+
 class Pin:
     def __init__(self, x, y, net, width=M1_WIDTH):
         self.x, self.y, self.net, self.width = x, y, net, width
@@ -151,15 +166,7 @@ class Island:
             dx += device.width() + self.gap
         inner_x1 = dx - self.gap + TAP_SPACE
         inner_y1 = dy + max(device.w + 0.13 + 0.70 for device in self.devices) - 0.13 + TAP_SPACE
-        box = (min(d[0] for d in diffs), min(d[1] for d in diffs),
-               max(d[2] for d in diffs), max(d[3] for d in diffs))
-        implant = "nsdm" if self.kind == "n" else "psdm"
-        canvas.rect(implant, box[0] - IMPLANT, box[1] - IMPLANT, box[2] + IMPLANT, box[3] + IMPLANT)
-        if self.kind == "n":
-            canvas.rect("hvntm", box[0] - HVNTM_ENC, box[1] - HVNTM_ENC, box[2] + HVNTM_ENC, box[3] + HVNTM_ENC)
-        contact_x = inner_x0 - TAP_WIDTH / 2
-        outer, pads = tap_ring(canvas, "p" if self.kind == "n" else "n",
-                               inner_x0, inner_y0, inner_x1, inner_y1, contacts=[contact_x])
+        outer, pads = ring_devices(canvas, self.kind, diffs, (inner_x0, inner_y0, inner_x1, inner_y1))
         self.drawn = outer
         for px, py in pads:
             pins.append(Pin(px, py - 0.16, self.supply, 0.32))
@@ -253,15 +260,7 @@ class Block:
         x -= row.gap
         inner_x1 = x + TAP_SPACE
         inner_y1 = device_y + row.height() - 0.13 + TAP_SPACE
-        box = (min(d[0] for d in diffs), min(d[1] for d in diffs),
-               max(d[2] for d in diffs), max(d[3] for d in diffs))
-        implant = "nsdm" if row.kind == "n" else "psdm"
-        canvas.rect(implant, box[0] - IMPLANT, box[1] - IMPLANT, box[2] + IMPLANT, box[3] + IMPLANT)
-        if row.kind == "n":
-            canvas.rect("hvntm", box[0] - HVNTM_ENC, box[1] - HVNTM_ENC, box[2] + HVNTM_ENC, box[3] + HVNTM_ENC)
-        contact_x = inner_x0 - TAP_WIDTH / 2
-        outer, pads = tap_ring(canvas, "p" if row.kind == "n" else "n",
-                               inner_x0, inner_y0, inner_x1, inner_y1, contacts=[contact_x])
+        outer, pads = ring_devices(canvas, row.kind, diffs, (inner_x0, inner_y0, inner_x1, inner_y1))
         for px, py in pads:
             row.pins.append(Pin(px, py - 0.16, row.supply, 0.32))
         margin = HVI_ENC + (WELL_ENC if row.kind == "p" else 0)
